@@ -11,9 +11,9 @@ NETLISTS   := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
 BENCHES    := pulse top dll loop drivers startup
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists test ci clean $(BENCHES)
+.PHONY: all netlists rtl test ci clean $(BENCHES)
 
-all: netlists
+all: netlists rtl
 
 # Netlists from the schematics
 netlists: $(NETLISTS)
@@ -23,6 +23,21 @@ $(NETLIST)/%.spice: xschem/%.sch xschem/xschemrc
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o $(abspath $(NETLIST)) $< > $(NETLIST)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat $(NETLIST)/$*.log; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "unresolved symbol in $<"; grep 'IS MISSING' $@; rm -f $@; exit 1; }
+
+# Logic: the d_cosim image of dll_control and its self-checking bench
+RTL        := $(BUILD)/rtl
+
+rtl: $(RTL)/dll_control.vvp $(RTL)/dll_control_tb.vvp
+	vvp -n $(RTL)/dll_control_tb.vvp | tee $(RTL)/dll_control_tb.log
+	@grep -q '^failures = 0$$' $(RTL)/dll_control_tb.log
+
+$(RTL)/dll_control.vvp: rtl/dll_control.sv
+	@mkdir -p $(RTL)
+	iverilog -g2012 -o $@ $<
+
+$(RTL)/dll_control_tb.vvp: rtl/dll_control.sv rtl/dll_control_tb.sv
+	@mkdir -p $(RTL)
+	iverilog -g2012 -o $@ $^
 
 # One bench at one corner
 $(BENCHES): netlists

@@ -1,0 +1,134 @@
+// ------------------------------------------------------------------------------
+// dll_control_tb.sv : self-checking bench of the DLL sequencing
+// ------------------------------------------------------------------------------
+`timescale 1ps/1ps
+
+module dll_control_tb;
+
+    localparam int PERIOD = 4372;
+
+    reg  clk = 1'b0;
+    reg  en = 1'b0;
+    reg  lead = 1'b0;
+    reg  p_active = 1'b0;
+    reg  at_end = 1'b0;
+    wire coarse, preset, lock;
+    int  failures = 0;
+
+    dll_control dut (
+        .clk(clk), .en(en), .lead(lead), .p_active(p_active), .at_end(at_end),
+        .coarse(coarse), .preset(preset), .lock(lock)
+    );
+
+    always #(PERIOD / 2) clk = !clk;
+
+    // Inputs change away from the rising edge, as the sampler's do
+    task automatic step(input bit lead_in, input bit active_in, input bit end_in, input int clocks = 1);
+        repeat (clocks) begin
+            @(negedge clk);
+            lead = lead_in;
+            p_active = active_in;
+            at_end = end_in;
+            @(posedge clk);
+            #1;
+            if ((^{coarse, preset, lock}) === 1'bx) begin
+                failures++;
+                $display("FAIL %0t: unknown output coarse=%b preset=%b lock=%b", $time, coarse, preset, lock);
+            end
+        end
+    endtask
+
+    task automatic expect_state(input string what, input bit want_coarse, input bit want_preset, input bit want_lock);
+        if ({coarse, preset, lock} !== {want_coarse, want_preset, want_lock}) begin
+            failures++;
+            $display("FAIL %0t: %s: coarse=%b preset=%b lock=%b, expected %b %b %b",
+                     $time, what, coarse, preset, lock, want_coarse, want_preset, want_lock);
+        end else begin
+            $display("pass %0t: %s", $time, what);
+        end
+    endtask
+
+    task automatic restart();
+        @(negedge clk);
+        en = 1'b0;
+        #(PERIOD * 2);
+        if ((^{coarse, preset, lock}) === 1'bx) begin
+            failures++;
+            $display("FAIL %0t: unknown output during reset", $time);
+        end
+        expect_state("reset holds the preset", 1'b0, 1'b1, 1'b0);
+        @(negedge clk);
+        en = 1'b1;
+    endtask
+
+    initial begin
+
+        // Reset
+        restart();
+
+        // Release after four active clocks, lag puts the step in
+        step(1'b0, 1'b0, 1'b0, 3);
+        expect_state("no release without P", 1'b0, 1'b1, 1'b0);
+        step(1'b0, 1'b1, 1'b0, 3);
+        expect_state("no release after three active clocks", 1'b0, 1'b1, 1'b0);
+        step(1'b0, 1'b1, 1'b0);
+        expect_state("release on lag: step in", 1'b1, 1'b0, 1'b0);
+
+        // Lock after 64 lead readings, not before
+        step(1'b1, 1'b1, 1'b0, 63);
+        expect_state("no lock after 63 lead readings", 1'b1, 1'b0, 1'b0);
+        step(1'b1, 1'b1, 1'b0);
+        expect_state("lock after 64 lead readings", 1'b1, 1'b0, 1'b1);
+        step(1'b1, 1'b1, 1'b0, 10);
+        expect_state("lock held while leading", 1'b1, 1'b0, 1'b1);
+
+        // A lag reading clears lock, 64 more leads restore it
+        step(1'b0, 1'b1, 1'b0);
+        expect_state("lag clears lock", 1'b1, 1'b0, 1'b0);
+        step(1'b1, 1'b1, 1'b0, 64);
+        expect_state("lock again after 64 leads", 1'b1, 1'b0, 1'b1);
+
+        // VCTL at an end clears lock, 64 readings there retry with the other step
+        step(1'b1, 1'b1, 1'b1);
+        expect_state("range end clears lock", 1'b1, 1'b0, 1'b0);
+        step(1'b1, 1'b1, 1'b1, 62);
+        expect_state("no retry after 63 end readings", 1'b1, 1'b0, 1'b0);
+        step(1'b1, 1'b1, 1'b1);
+        expect_state("retry after 64 end readings", 1'b1, 1'b1, 1'b0);
+        step(1'b1, 1'b1, 1'b0, 4);
+        expect_state("retry flips the step out", 1'b0, 1'b0, 1'b0);
+        step(1'b1, 1'b1, 1'b0, 64);
+        expect_state("lock after the retry", 1'b0, 1'b0, 1'b1);
+
+        // Two clocks without P clear lock and retry once P returns
+        step(1'b1, 1'b0, 1'b0);
+        expect_state("one clock without P keeps lock", 1'b0, 1'b0, 1'b1);
+        step(1'b1, 1'b0, 1'b0);
+        expect_state("two clocks without P clear lock", 1'b0, 1'b1, 1'b0);
+        step(1'b1, 1'b0, 1'b0, 20);
+        expect_state("no release while the tone is lost", 1'b0, 1'b1, 1'b0);
+        step(1'b1, 1'b1, 1'b0, 4);
+        expect_state("tone back: retry flips the step in", 1'b1, 1'b0, 1'b0);
+
+        // A stopped tone reads as lead, yet never locks
+        step(1'b1, 1'b0, 1'b0, 70);
+        expect_state("no lock without P", 1'b1, 1'b1, 1'b0);
+
+        // After reset the first release follows the sampler again: lead keeps the step out
+        restart();
+        step(1'b1, 1'b1, 1'b0, 4);
+        expect_state("release on lead: step out", 1'b0, 1'b0, 1'b0);
+
+        // Reset in the middle of a lock
+        step(1'b1, 1'b1, 1'b0, 64);
+        expect_state("lock from the second start", 1'b0, 1'b0, 1'b1);
+        restart();
+        expect_state("EN low drops lock at once", 1'b0, 1'b1, 1'b0);
+
+        $display("failures = %0d", failures);
+        if (failures != 0)
+            $fatal(1, "dll_control bench failed");
+        $finish;
+    end
+
+endmodule

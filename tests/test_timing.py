@@ -1,0 +1,149 @@
+# ------------------------------------------------------------------------------
+# test_timing.py : switch lead, phase error and lock time
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from signals import uneven_times
+from wetpulse.records import zero_crossings
+from wetpulse.timing import lock_time, phase_error, switch_lead
+
+T = 1.0929e-9
+BIT = 4 * T
+QUARTER = 273.2e-12
+
+
+def tank_reference(stop, phase=0.31e-9):
+    """Rises of a sinusoidal tank current that turns positive at phase + k T."""
+    t = uneven_times(stop, 4e-12, seed=5)
+    return zero_crossings(t, np.sin(2 * np.pi * (t - phase) / T), "rising")
+
+
+def switch_gate(crossings, stop, high=1.2, edge=40e-12, step=2e-12):
+    """A gate that toggles at each crossing of high / 2, with linear edges."""
+    corners, levels, level = [0.0], [0.0], 0.0
+    for crossing in crossings:
+        corners += [crossing - edge / 2, crossing + edge / 2]
+        levels += [level, high - level]
+        level = high - level
+    corners.append(stop)
+    levels.append(level)
+    t = uneven_times(stop, step, seed=7)
+    return t, np.interp(t, corners, levels)
+
+
+def edges_with_lead(reference, lead_rising, lead_falling=None):
+    """One switch edge a bit, 'lead' ahead of every fourth reference rise, rising first."""
+    lead_falling = lead_rising if lead_falling is None else lead_falling
+    targets = reference[4:-4:4]
+    leads = np.where(np.arange(targets.size) % 2 == 0, lead_rising, lead_falling)
+    return targets - leads
+
+
+@pytest.mark.parametrize("lead, error", [
+    (273.2e-12, 0.0),
+    (180e-12, -93.2e-12),
+    (400e-12, 126.8e-12),
+    (-50e-12, -323.2e-12),
+])
+def test_phase_sign(lead, error):
+    reference = tank_reference(60e-9)
+    t, gate = switch_gate(edges_with_lead(reference, lead), 60e-9)
+    found = switch_lead(t, gate, reference, 0.6)
+    assert found.times.size == 12
+    assert found.leads == pytest.approx(np.full(12, lead % T), abs=0.5e-12)
+    assert phase_error(found.leads) == pytest.approx(np.full(12, error), abs=0.5e-12)
+
+
+def test_both_polarities_keep_their_own_lead():
+    reference = tank_reference(60e-9)
+    t, gate = switch_gate(edges_with_lead(reference, 300e-12, 250e-12), 60e-9)
+    found = switch_lead(t, gate, reference, 0.6)
+    assert np.array_equal(found.rising, np.arange(12) % 2 == 0)
+    assert found.leads[found.rising] == pytest.approx(np.full(6, 300e-12), abs=0.5e-12)
+    assert found.leads[~found.rising] == pytest.approx(np.full(6, 250e-12), abs=0.5e-12)
+
+
+def test_edges_without_reference_are_dropped():
+    reference = tank_reference(60e-9)
+    t, gate = switch_gate(edges_with_lead(reference, QUARTER), 60e-9)
+    late = reference[reference > 20e-9]
+    found = switch_lead(t, gate, late, 0.6)
+    assert found.times.min() > 20e-9 - T
+    assert found.leads == pytest.approx(np.full(found.leads.size, QUARTER), abs=0.5e-12)
+
+
+def test_phase_error_without_wrap():
+    assert phase_error([1.0e-9], period=None)[0] == pytest.approx(1.0e-9 - QUARTER, abs=1e-15)
+
+
+@pytest.mark.parametrize("reference, threshold, message", [
+    (None, 0.6, "missing"),
+    ([3e-9, 2e-9, 4e-9], 0.6, "not strictly increasing"),
+    ([2e-9, 3e-9, np.nan], 0.6, "not finite"),
+    ([2e-9, 3e-9, 4e-9], 2.0, "never crosses"),
+    ([1e-12, 2e-12, 3e-12], 0.6, "no switch edge"),
+])
+def test_switch_lead_bad_input_raises(reference, threshold, message):
+    t, gate = switch_gate([10e-9, 14e-9], 20e-9)
+    with pytest.raises(ValueError, match=message):
+        switch_lead(t, gate, reference, threshold)
+
+
+# ------------------------------------------------------------------------------
+# Lock time
+# ------------------------------------------------------------------------------
+
+def settling(stop=400e-9, release=40e-9, start=-250e-12, tau=50e-9):
+    edges = 5e-9 + BIT * np.arange(int((stop - 5e-9) / BIT))
+    errors = np.where(edges < release, start, start * np.exp(-(edges - release) / tau))
+    return edges, errors
+
+
+def test_lock_time_of_an_exponential():
+    edges, errors = settling()
+    enable = 2e-9
+    expected = edges[edges >= 40e-9 + 50e-9 * np.log(250 / 40)][0] - enable
+    assert lock_time(edges, errors, t_enable=enable) == pytest.approx(expected, abs=1e-15)
+    assert lock_time(edges, -errors, t_enable=enable) == pytest.approx(expected, abs=1e-15)
+
+
+def test_lock_time_waits_for_a_late_excursion():
+    edges, errors = settling()
+    spike = np.argmin(np.abs(edges - 250e-9))
+    errors[spike] = 45e-12
+    assert lock_time(edges, errors, t_enable=0) == pytest.approx(edges[spike + 1], abs=1e-15)
+
+
+def test_lock_time_tolerance():
+    edges, errors = settling()
+    tight = lock_time(edges, errors, 20e-12, t_enable=0)
+    expected = edges[edges >= 40e-9 + 50e-9 * np.log(250 / 20)][0]
+    assert tight == pytest.approx(expected, abs=1e-15)
+
+
+def test_lock_time_never_settles_raises():
+    edges, errors = settling(tau=500e-9)
+    with pytest.raises(ValueError, match="never settles"):
+        lock_time(edges, errors, t_enable=0)
+    edges, errors = settling()
+    errors[-3] = 50e-12
+    with pytest.raises(ValueError, match="never settles"):
+        lock_time(edges, errors, t_enable=0)
+
+
+@pytest.mark.parametrize("edges, errors, message", [
+    ([1e-9, 2e-9], [0.0], "errors for"),
+    ([2e-9, 1e-9], [0.0, 0.0], "not strictly increasing"),
+    ([], [], "empty"),
+    ([1e-9, 2e-9], [0.0, np.nan], "not finite"),
+])
+def test_lock_time_bad_input_raises(edges, errors, message):
+    with pytest.raises(ValueError, match=message):
+        lock_time(edges, errors, t_enable=0, min_settled=1)
+
+
+def test_lock_time_before_enable_raises():
+    edges, errors = settling()
+    with pytest.raises(ValueError, match="before enable"):
+        lock_time(edges, np.zeros(edges.size), t_enable=10e-9)

@@ -1,0 +1,92 @@
+# ------------------------------------------------------------------------------
+# timing.py : switch lead, DLL phase error and lock time
+# ------------------------------------------------------------------------------
+from collections import namedtuple
+
+import numpy as np
+
+from .records import finite, positive, record, times, values, zero_crossings
+
+TANK_PERIOD = 1.0929e-9
+QUARTER = 273.2e-12
+
+SwitchLeads = namedtuple("SwitchLeads", "times leads rising")
+
+
+def switch_lead(t, v_switch, t_reference_rises, threshold, max_lead=None):
+    """Switch-gate crossings of threshold and their lead to the next reference rise.
+
+    Both polarities count (rising is True for a rising gate). An edge whose
+    next reference rise lies beyond max_lead (default 1.5 median reference
+    periods), or that has none, is dropped, because the reference is then
+    absent or has a gap.
+    """
+    t, v_switch = record(t, v_switch, "v_switch")
+    reference = times(t_reference_rises, "t_reference_rises", minimum=1)
+    threshold = finite(threshold, "threshold")
+    if max_lead is None:
+        if reference.size < 2:
+            raise ValueError("two or more reference rises are needed to set max_lead")
+        max_lead = 1.5 * float(np.median(np.diff(reference)))
+    max_lead = positive(max_lead, "max_lead")
+
+    rising = zero_crossings(t, v_switch, "rising", threshold)
+    falling = zero_crossings(t, v_switch, "falling", threshold)
+    edges = np.concatenate((rising, falling))
+    polarity = np.concatenate((np.ones(rising.size, bool), np.zeros(falling.size, bool)))
+    order = np.argsort(edges, kind="stable")
+    edges, polarity = edges[order], polarity[order]
+    if edges.size == 0:
+        raise ValueError(f"v_switch never crosses {threshold} V")
+
+    after = np.searchsorted(reference, edges, side="right")
+    known = after < reference.size
+    leads = np.full(edges.size, np.inf)
+    leads[known] = reference[after[known]] - edges[known]
+    keep = leads <= max_lead
+    if not keep.any():
+        raise ValueError("no switch edge has a reference rise after it within max_lead")
+    return SwitchLeads(edges[keep], leads[keep], polarity[keep])
+
+
+def phase_error(leads, t_quarter=QUARTER, period=TANK_PERIOD):
+    """Lead minus t_quarter in seconds, positive for more lead.
+
+    The error is wrapped into one period centred on zero, so an edge just
+    behind the reference rise, whose lead reads almost a whole period, counts
+    as a lag. With period None no wrap is applied.
+    """
+    leads = values(leads, "leads")
+    t_quarter = finite(t_quarter, "t_quarter")
+    error = leads - t_quarter
+    if period is None:
+        return error
+    period = positive(period, "period")
+    return (error + period / 2) % period - period / 2
+
+
+def lock_time(t_edges, errors, tolerance=40e-12, *, t_enable, min_settled=8):
+    """Time from t_enable to the first edge after which every error stays within tolerance.
+
+    At least min_settled edges must close the record within tolerance,
+    otherwise the record does not show the loop settled and this raises.
+    """
+    t_edges = times(t_edges, "t_edges", minimum=1)
+    errors = values(errors, "errors")
+    if errors.size != t_edges.size:
+        raise ValueError(f"{errors.size} errors for {t_edges.size} edges")
+    tolerance = positive(tolerance, "tolerance")
+    t_enable = finite(t_enable, "t_enable")
+    if isinstance(min_settled, bool) or not isinstance(min_settled, (int, np.integer)) \
+            or min_settled < 1:
+        raise ValueError(f"min_settled must be a positive integer, got {min_settled!r}")
+
+    outside = np.flatnonzero(np.abs(errors) > tolerance)
+    first = 0 if outside.size == 0 else int(outside[-1]) + 1
+    settled = t_edges.size - first
+    if settled < min_settled:
+        raise ValueError(f"phase error never settles within {tolerance * 1e12:.1f} ps: "
+                         f"{settled} edges at the end are within it, {min_settled} are needed")
+    if t_edges[first] < t_enable:
+        raise ValueError("the loop reads as settled before enable")
+    return float(t_edges[first] - t_enable)
