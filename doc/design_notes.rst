@@ -23,3 +23,12 @@ previous X edge. The lead count now takes the sampler's reading alone. Found by 
 The bench first tested the outputs with ``$isunknown`` on their concatenation, which Icarus Verilog 13
 answers with 1 for known values. The check now reduces the outputs with XOR and compares the result
 with ``1'bx``, which is true exactly when a bit is X or Z.
+
+1.3 Double clocking through the bridges
+---------------------------------------
+
+The first co-simulation of the top bench's PRBS5 source sent the sequence at twice the bit rate. The
+adc_bridge had a band between its low and high thresholds, where it gives the Verilog side an unknown
+level, so each rising clock arrived as 0 to X and X to 1, two positive edges. Every adc_bridge of the
+project now has equal low and high thresholds at VDD/2, and the source then sent the PRBS5 period bit for
+bit (ngspice run of the source alone at 1.2 V).
