@@ -6,7 +6,7 @@ import pytest
 
 from signals import uneven_times
 from wetpulse.records import zero_crossings
-from wetpulse.timing import lock_time, phase_error, switch_lead
+from wetpulse.timing import grid_phase, lock_time, phase_error, switch_lead
 
 T = 1.0929e-9
 BIT = 4 * T
@@ -147,3 +147,23 @@ def test_lock_time_before_enable_raises():
     edges, errors = settling()
     with pytest.raises(ValueError, match="before enable"):
         lock_time(edges, np.zeros(edges.size), t_enable=10e-9)
+
+
+# ------------------------------------------------------------------------------
+# Edge grid
+# ------------------------------------------------------------------------------
+
+
+def test_grid_phase_of_edges_across_the_wrap():
+    period = 4.3716e-9
+    edges = np.array([3, 5, 9, 12]) * period + np.array([-10e-12, 10e-12, -5e-12, 5e-12])
+    phase = grid_phase(edges, period)
+    assert min(phase, period - phase) < 1e-12
+    shifted = np.array([3, 5, 9, 12]) * period + 1.5e-9
+    assert grid_phase(shifted, period) == pytest.approx(1.5e-9, abs=1e-13)
+
+
+def test_grid_phase_refuses_scattered_edges():
+    period = 4.3716e-9
+    with pytest.raises(ValueError, match="no grid"):
+        grid_phase(np.array([0.1, 1.2, 2.3, 3.4, 5.5]) * period, period)

@@ -90,3 +90,19 @@ def lock_time(t_edges, errors, tolerance=40e-12, *, t_enable, min_settled=8):
     if t_edges[first] < t_enable:
         raise ValueError("the loop reads as settled before enable")
     return float(t_edges[first] - t_enable)
+
+
+def grid_phase(t_edges, period):
+    """Phase in [0, period) of the periodic grid that the edges sit on.
+
+    The phase is the circular mean of the edges modulo period, so edges that
+    straddle the wrap, just below period and just above zero, agree.
+    """
+    t_edges = times(t_edges, "t_edges", minimum=1)
+    period = positive(period, "period")
+    angles = 2 * np.pi * (t_edges % period) / period
+    mean = np.angle(np.mean(np.exp(1j * angles)))
+    spread = np.abs(np.mean(np.exp(1j * angles)))
+    if spread < 0.9:
+        raise ValueError(f"the edges sit on no grid of period {period:.4e} s (coherence {spread:.2f})")
+    return float((mean % (2 * np.pi)) * period / (2 * np.pi))
