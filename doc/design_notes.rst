@@ -32,3 +32,42 @@ adc_bridge had a band between its low and high thresholds, where it gives the Ve
 level, so each rising clock arrived as 0 to X and X to 1, two positive edges. Every adc_bridge of the
 project now has equal low and high thresholds at VDD/2, and the source then sent the PRBS5 period bit for
 bit (ngspice run of the source alone at 1.2 V).
+
+2. Threshold DAC, bias, peak detector and comparator
+====================================================
+
+2.1 DAC selection beyond the device ceiling
+-------------------------------------------
+
+A two-level 4 + 4 bit tap selection that reaches all 256 taps needs three 16:1 transmission-gate trees,
+about 196 MOS against a ceiling of 100. The coarse bits now pick one of 16 nodes through one tree, and
+the fine bits shift the whole string by shorting sections of 1, 2, 4 and 8 units at its two ends, which
+keeps every step positive while a switch's on-resistance stays below one unit. The cell has 96 MOS
+(dac bench, schematic, monotonic at typical, slow and fast).
+
+2.2 DAC settling with padded ends
+---------------------------------
+
+Moving the coarse sections shifted every string node by up to the whole span, and through 12 to 29 kohm
+of padding that charge took about 200 ns to recover. Only the small fine sections move now, at most
+15 steps. A 0.4 pF tap capacitor still kicked the string ends, so it was cut to 0.1 pF. The worst
+settling is 119 ns at slow against 140 ns (dac bench, schematic).
+
+2.3 Comparator blind at low hold levels
+---------------------------------------
+
+At hold levels near 0.24 V the comparator's NMOS input pair hardly conducts and OUT never changed. The
+peak detector's replica device now places the holds at 0.45 to 0.7 V.
+
+2.4 Hold switches starved at slow
+---------------------------------
+
+Single NMOS hold switches passed too little of each pulse at 0.46 V and slow, and two amplitudes 1 dB
+apart differed by only 3.9 mV. Transmission gates restored about 10 mV (peak bench, schematic).
+
+2.5 Comparator memory of an idle input
+--------------------------------------
+
+With one input held at 0 V for a long time, the first decision was wrong even with 10 mV in its favour.
+A PMOS that equalises the input pair's drains while CLK is low removes the memory, and the comparator has
+16 MOS, one over its ceiling.
