@@ -71,3 +71,66 @@ apart differed by only 3.9 mV. Transmission gates restored about 10 mV (peak ben
 With one input held at 0 V for a long time, the first decision was wrong even with 10 mV in its favour.
 A PMOS that equalises the input pair's drains while CLK is low removes the memory, and the comparator has
 16 MOS, one over its ceiling.
+
+3. Pulse path
+=============
+
+3.1 PA gate settling
+--------------------
+
+The PA's first AC coupling (100 kohm and 2 pF) held the start-up transient for 230 ns. A 2 kohm gate
+resistor shortened it, but then the bias diode rectified the drive and the gate bias fell from 0.72 V to
+0.47 V. A 2 pF capacitor on the bias node holds it. An EN pass device in the PA's bias mirror pushed the
+mirror into triode and was replaced by the sg13_hv bias diode, which stops with IREF.
+
+3.2 Gate drive duty cycle
+-------------------------
+
+The preamp's slow PMOS mirror turned off late and DRIVE had a duty cycle of 63%. Smaller mirror devices
+brought it to 54% unloaded and about 59% with the PA as load. This is still open.
+
+3.3 Reference drivers without load
+----------------------------------
+
+With no stack current the drivers lost regulation (loop gain below unity). A standing current of
+40 uA in vref_high and vref_switch restored it. The drivers bench gives 81 degrees at typical and 80 at
+slow; at fast, vref_low's loop gain never reaches unity because the driver sits at its rail, which is
+open.
+
+3.4 Soft clamps leave CLIP nearly sinusoidal
+--------------------------------------------
+
+The clip node holds about 0.55 pF and swings 1.5 to 2 V on a 3.1 mA tank current, so its edges take
+about 285 ps and its fifth harmonic lies 41 dB below the fundamental (pulse bench, schematic, typical).
+This is what caps the band fraction and the pulse energy, about 1 fJ a pulse.
+
+3.5 On/off ratio short of 20 dB
+-------------------------------
+
+With the switch a quarter period ahead of the tank current, the switch opens at the lower stack's current
+peak, and CLIP falls from VREF_S (0.12 V) to its low rest (-0.34 V) within the last 0 bit's window. That
+0 carries 0.34 fJ against about 8 fJ for a 1, and zeros between zeros still carry 0.066 fJ of tank
+harmonics (2.74 GHz) through the 15 ohm of the closed switch and its cascode. The pulse bench reads
+12.3 dB at typical and 8.0 dB at slow against 20 dB. This is open and is being worked.
+
+3.6 Band fraction attempts
+--------------------------
+
+The three attempts of the plan were run on the pulse path (pulse bench or its scratch variants,
+schematic, typical). The best is 0.12, far below the specification's 0.5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Set-up
+     - Band fraction
+   * - Plan's sizing
+     - C_hp 0.2 pF, L_hp 2 nH, stacks of 50 um, 90 um switch
+     - 0.043, and 0.069 with code_low 150 in the pulse bench
+   * - High time near T/3
+     - 100 nH coil (Q of 15) from CLIP to an ideal 0.3 V level, ideal references; high fraction 0.39
+     - 0.122 (scratch only: it needs a V_B driver, and its on/off ratio was not run)
+   * - C_hp and L_hp
+     - eight pairs from 0.1 to 1.9 pF and 0.8 to 4 nH; the stack width was not varied
+     - 0.076 at best (0.1 pF, 2 nH), with less than half the pulse energy

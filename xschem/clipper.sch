@@ -1,0 +1,107 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {----------------------------------------------------------------
+clipper.sch : diode-stack clipper with OOK switch
+----------------------------------------------------------------} -400 -560 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -360 0 0 {name=p3 lab=EN}
+C {ipin.sym} -400 -340 0 0 {name=p4 lab=SW}
+C {iopin.sym} -400 -320 0 0 {name=p5 lab=CLIP}
+C {iopin.sym} -400 -300 0 0 {name=p6 lab=ANT}
+C {iopin.sym} -400 -280 0 0 {name=p7 lab=VREF_H}
+C {iopin.sym} -400 -260 0 0 {name=p8 lab=VREF_L}
+C {iopin.sym} -400 -240 0 0 {name=p9 lab=VREF_S}
+C {iopin.sym} -400 -220 0 0 {name=p10 lab=REP_H}
+C {iopin.sym} -400 -200 0 0 {name=p11 lab=REP_L}
+C {iopin.sym} -400 -180 0 0 {name=p12 lab=SUB}
+T {upper stack} -40 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=CLIP}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=CLIP}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=MIDH}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=SUB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=M2 l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 150 0 0 {name=l5 lab=MIDH}
+C {lab_pin.sym} -20 180 0 0 {name=l6 lab=MIDH}
+C {lab_pin.sym} 20 210 0 0 {name=l7 lab=VREF_H}
+C {lab_pin.sym} 20 180 0 0 {name=l8 lab=SUB}
+T {lower stack} 380 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=M3 l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 -30 0 0 {name=l9 lab=VREF_L}
+C {lab_pin.sym} 400 0 0 0 {name=l10 lab=VREF_L}
+C {lab_pin.sym} 440 30 0 0 {name=l11 lab=MIDL}
+C {lab_pin.sym} 440 0 0 0 {name=l12 lab=SUB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 180 0 0 {name=M4 l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 150 0 0 {name=l13 lab=MIDL}
+C {lab_pin.sym} 400 180 0 0 {name=l14 lab=MIDL}
+C {lab_pin.sym} 440 210 0 0 {name=l15 lab=CLIP}
+C {lab_pin.sym} 440 180 0 0 {name=l16 lab=SUB}
+T {replicas, 1/100 of a stack device} 800 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 -30 0 0 {name=l17 lab=REP_H}
+C {lab_pin.sym} 820 0 0 0 {name=l18 lab=REP_H}
+C {lab_pin.sym} 860 30 0 0 {name=l19 lab=VREF_H}
+C {lab_pin.sym} 860 0 0 0 {name=l20 lab=SUB}
+T {copies M2} 900 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 180 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 150 0 0 {name=l21 lab=VREF_L}
+C {lab_pin.sym} 820 180 0 0 {name=l22 lab=VREF_L}
+C {lab_pin.sym} 860 210 0 0 {name=l23 lab=REP_L}
+C {lab_pin.sym} 860 180 0 0 {name=l24 lab=SUB}
+T {copies M3} 900 160 0 0 0.2 0.2 {}
+T {OOK switch} 1220 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=M7 l=0.13u w=90u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 -30 0 0 {name=l25 lab=CLIP}
+C {lab_pin.sym} 1240 0 0 0 {name=l26 lab=VDD}
+C {lab_pin.sym} 1280 30 0 0 {name=l27 lab=SWM}
+C {lab_pin.sym} 1280 0 0 0 {name=l28 lab=SUB}
+T {cascode, holds |VDS| of M8} 1320 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 180 0 0 {name=M8 l=0.13u w=90u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 150 0 0 {name=l29 lab=SWM}
+C {lab_pin.sym} 1240 180 0 0 {name=l30 lab=GATE}
+C {lab_pin.sym} 1280 210 0 0 {name=l31 lab=VREF_S}
+C {lab_pin.sym} 1280 180 0 0 {name=l32 lab=SUB}
+T {slew-limited gate driver} 1640 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 -30 0 0 {name=l33 lab=VDD}
+C {lab_pin.sym} 1660 0 0 0 {name=l34 lab=SW}
+C {lab_pin.sym} 1700 30 0 0 {name=l35 lab=SWB}
+C {lab_pin.sym} 1700 0 0 0 {name=l36 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 180 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 150 0 0 {name=l37 lab=SWB}
+C {lab_pin.sym} 1660 180 0 0 {name=l38 lab=SW}
+C {lab_pin.sym} 1700 210 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 1700 180 0 0 {name=l40 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 360 0 0 {name=M11 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 330 0 0 {name=l41 lab=VDD}
+C {lab_pin.sym} 1660 360 0 0 {name=l42 lab=SWB}
+C {lab_pin.sym} 1700 390 0 0 {name=l43 lab=GATE}
+C {lab_pin.sym} 1700 360 0 0 {name=l44 lab=VDD}
+T {closing, 10-90 % gate slew near 190 ps} 1740 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 540 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 510 0 0 {name=l45 lab=VDD}
+C {lab_pin.sym} 1660 540 0 0 {name=l46 lab=EN}
+C {lab_pin.sym} 1700 570 0 0 {name=l47 lab=GATE}
+C {lab_pin.sym} 1700 540 0 0 {name=l48 lab=VDD}
+T {EN low closes the switch} 1740 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 720 0 0 {name=M13 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 690 0 0 {name=l49 lab=GATE}
+C {lab_pin.sym} 1660 720 0 0 {name=l50 lab=SWB}
+C {lab_pin.sym} 1700 750 0 0 {name=l51 lab=NX}
+C {lab_pin.sym} 1700 720 0 0 {name=l52 lab=VSS}
+T {opening, 10-90 % gate slew near 190 ps} 1740 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 900 0 0 {name=M14 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 870 0 0 {name=l53 lab=NX}
+C {lab_pin.sym} 1660 900 0 0 {name=l54 lab=EN}
+C {lab_pin.sym} 1700 930 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 1700 900 0 0 {name=l56 lab=VSS}
+T {high-pass coupling} 2060 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=C1 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 -30 0 0 {name=l57 lab=CLIP}
+C {lab_pin.sym} 2100 30 0 0 {name=l58 lab=ANT}
+T {C_hp} 2140 -20 0 0 0.2 0.2 {}
