@@ -8,10 +8,12 @@ BUILD      := build
 NETLIST    := $(BUILD)/netlist
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
-BENCHES    := pulse top dll loop drivers startup
+BENCHES    := top dll loop drivers startup
+DESIGN     := pulse dac peak delay_line
+CASES      := signoff/wetpulse_cases.toml
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists rtl test ci clean $(BENCHES)
+.PHONY: all netlists rtl codes test ci clean $(BENCHES) $(DESIGN)
 
 all: netlists rtl
 
@@ -44,8 +46,16 @@ $(RTL)/dll_control_tb.vvp: rtl/dll_control.sv rtl/dll_control_tb.sv
 	iverilog -g2012 -o $@ $^
 
 # One bench at one corner
-$(BENCHES): netlists
+$(BENCHES): netlists rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Design benches of the project's own configuration
+$(DESIGN): netlists rtl
+	signoff sim $(CASES) $@ --corner $(CORNER)
+
+# Recorded code sweep of the pulse bench, read by the top bench
+codes: netlists
+	python3 benches/code_sweep.py
 
 test:
 	python3 -m pytest -q tests
