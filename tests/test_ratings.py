@@ -69,3 +69,15 @@ def test_peak_needs_every_node():
         terminal_peak({"d": np.zeros(3), "g": np.zeros(3), "s": np.zeros(4)}, devices)
     with pytest.raises(ValueError, match="not finite"):
         terminal_peak({"d": np.zeros(3), "g": np.array([0, np.nan, 0]), "s": np.zeros(3)}, devices)
+
+
+def test_mos_count_through_levels():
+    from wetpulse.netlists import mos_count
+    text = CELL + TOP + ".subckt pair A B\nx1 A B cell\nx2 B A cell\nXM9 A A B B sg13_lv_pmos w=1u l=0.13u\n.ends\n"
+    assert mos_count(text, "cell") == 3
+    assert mos_count(text, "top") == 3
+    assert mos_count(text, "pair") == 7
+    with pytest.raises(ValueError, match="no .subckt absent"):
+        mos_count(text + ".subckt bad A\nx1 A absent\n.ends\n", "bad")
+    with pytest.raises(ValueError, match="holds itself"):
+        mos_count(".subckt loop A\nx1 A loop\n.ends\n", "loop")

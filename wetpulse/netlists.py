@@ -73,3 +73,73 @@ def node_path(node, ports, prefix):
     if re.fullmatch(r"(?i)0|gnd", node):
         return "0"
     return f"{prefix}.{node}"
+
+
+def subcircuits(text):
+    """Every .subckt of the text: name to body cards."""
+    found, name, body = {}, None, []
+    for card in _cards(text):
+        words = card.split()
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1:
+            name, body = words[1].lower(), []
+        elif head == ".ends" and name is not None:
+            found[name] = body
+            name = None
+        elif name is not None:
+            body.append(card)
+    return found
+
+
+KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+KIT_PASSIVES = ("rsil", "rppd", "rhigh", "cap_cmim", "cap_rfcmim")
+
+
+def mos_count(text, name, kit_models=KIT_MOS):
+    """Kit MOS devices inside .subckt name, through every level below it."""
+    cells = subcircuits(text)
+
+    def count(cell, above):
+        if cell in above:
+            raise ValueError(f".subckt {cell} holds itself")
+        if cell not in cells:
+            raise ValueError(f"no .subckt {cell} in the netlists")
+        total = 0
+        for card in cells[cell]:
+            words = [word for word in card.split() if "=" not in word]
+            if words[0][0] not in "xX" or len(words) < 2:
+                continue
+            model = words[-1].lower()
+            if model in kit_models:
+                total += 1
+            elif model in cells:
+                total += count(model, above + (cell,))
+            elif model not in KIT_PASSIVES:
+                raise ValueError(f"no .subckt {model} in the netlists, which {cell} uses")
+        return total
+
+    return count(name.lower(), ())
+
+
+def main(argv=None):
+    """MOS count of every leaf netlist and of the top level, as a table."""
+    import argparse
+    from pathlib import Path
+
+    parser = argparse.ArgumentParser(description="MOS devices of each leaf and of the top level")
+    parser.add_argument("--leaves", default="build/netlist")
+    parser.add_argument("--levels", nargs="*", default=["spice/dll.spice", "spice/wetpulse.spice"])
+    parser.add_argument("--top", default="wetpulse")
+    args = parser.parse_args(argv)
+
+    leaves = sorted(Path(args.leaves).glob("*.spice"))
+    text = "\n".join(path.read_text() for path in leaves + [Path(level) for level in args.levels])
+    print("| Cell | MOS |")
+    print("|---|---|")
+    for path in leaves:
+        print(f"| {path.stem} | {mos_count(text, path.stem)} |")
+    print(f"| {args.top} (top level) | {mos_count(text, args.top)} |")
+
+
+if __name__ == "__main__":
+    main()
