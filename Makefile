@@ -29,15 +29,11 @@ $(NETLIST)/%.spice: xschem/%.sch xschem/xschemrc
 # Logic: the d_cosim image of dll_control and its self-checking bench
 RTL        := $(BUILD)/rtl
 
-rtl: $(RTL)/dll_control.vvp $(RTL)/dll_control_tb.vvp $(RTL)/prbs_source.vvp
+rtl: $(RTL)/dll_control.vvp $(RTL)/dll_control_tb.vvp
 	vvp -n $(RTL)/dll_control_tb.vvp | tee $(RTL)/dll_control_tb.log
 	@grep -q '^failures = 0$$' $(RTL)/dll_control_tb.log
 
 $(RTL)/dll_control.vvp: rtl/dll_control.sv
-	@mkdir -p $(RTL)
-	iverilog -g2012 -o $@ $<
-
-$(RTL)/prbs_source.vvp: benches/prbs_source.sv
 	@mkdir -p $(RTL)
 	iverilog -g2012 -o $@ $<
 

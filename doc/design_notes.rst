@@ -134,3 +134,12 @@ schematic, typical). The best is 0.12, far below the specification's 0.5.
    * - C_hp and L_hp
      - eight pairs from 0.1 to 1.9 pF and 0.8 to 4 nH; the stack width was not varied
      - 0.076 at best (0.1 pF, 2 nH), with less than half the pulse energy
+
+1.4 One co-simulation a run
+---------------------------
+
+The top bench first sent its data from a second Icarus module beside dll_control. ngspice crashed
+(segmentation fault) with two d_cosim instances in one run, whether Icarus, Verilator or one of each;
+each alone ran clean. The bench's data source is now an XSPICE d_state machine whose table
+(wetpulse.prbs.state_table) sends the PRBS5 period from the first bit clock with LOCK high and ones after
+it, so dll_control keeps the one co-simulation.

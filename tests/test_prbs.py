@@ -71,3 +71,17 @@ def test_pwl_source_line():
 def test_pwl_bad_arguments_raise(bits, edge):
     with pytest.raises(ValueError):
         pwl_source(bits, BIT, 0, 0, 1.2, edge)
+
+
+def test_state_table_sends_the_bits_in_order_after_start():
+    from wetpulse.prbs import state_table
+    table = state_table([1, 0, 0])
+    rows = [line.split() for line in table.splitlines() if not line.startswith("*")]
+    assert rows[0] == ["0", "0s", "0s", "0", "->", "0"]
+    assert rows[1] == ["0", "0s", "0s", "1", "->", "1"]
+    sent = [rows[2 * k][1] for k in range(1, 4)]
+    assert sent == ["1s", "0s", "0s"]
+    assert all(rows[2 * k][2] == "1s" for k in range(1, 4))
+    assert rows[-1] == ["4", "1s", "0s", "1", "->", "4"]
+    with pytest.raises(ValueError, match="not a bit"):
+        state_table([1, 2])

@@ -82,3 +82,20 @@ def pwl_source(bits, bit_period, t_start, low, high, edge, name=None, nodes=None
     if not name or not nodes or len(nodes) != 2:
         raise ValueError("a whole source line needs a name and two nodes")
     return f"{name} {nodes[0]} {nodes[1]} {text}"
+
+
+def state_table(bits):
+    """XSPICE d_state table that sends bits once an input rises, then ones.
+
+    State 0 waits with both outputs low; on the first clock with the input
+    high it sends the first bit with the frame output high, one bit a clock,
+    and after the last bit it rests in a state that sends ones with the frame
+    low.
+    """
+    bits = bit_values(bits)
+    last = bits.size + 1
+    lines = ["* data, frame; input: start", "0 0s 0s 0 -> 0", "0 0s 0s 1 -> 1"]
+    for k, bit in enumerate(bits, start=1):
+        lines += [f"{k} {bit}s 1s 0 -> {k + 1}", f"{k} {bit}s 1s 1 -> {k + 1}"]
+    lines += [f"{last} 1s 0s 0 -> {last}", f"{last} 1s 0s 1 -> {last}"]
+    return "\n".join(lines) + "\n"
