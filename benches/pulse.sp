@@ -150,7 +150,7 @@ rsws  sws sw 50
 set num_threads=1
 save v(clip) v(ant) v(drive) v(sw) v(tank) i(vit) i(vdd) i(vsub)
 + v(xclip.gate) v(xclip.swm) v(xclip.midh) v(xclip.midl)
-+ v(vref_h) v(vref_l) v(vref_s)
++ v(vref_h) v(vref_l) v(vref_s) v(xclip.shunt)
 
 * all ones
 rusage time
@@ -166,7 +166,7 @@ if ( d_close <= 0 ) | ( d_open <= 0 ) | ( t_rise < 60e-9 )
   quit 1
 end
 set wr_singlescale
-wrdata ones.dat v(clip) v(ant) v(drive) v(tank) i(vit) i(vdd) i(vsub) v(xclip.gate) v(xclip.swm) v(xclip.midh) v(xclip.midl) v(vref_h) v(vref_l) v(vref_s) v(sw)
+wrdata ones.dat v(clip) v(ant) v(drive) v(tank) i(vit) i(vdd) i(vsub) v(xclip.gate) v(xclip.swm) v(xclip.midh) v(xclip.midl) v(vref_h) v(vref_l) v(vref_s) v(sw) v(xclip.shunt)
 set t_next = "$&t_next"
 echo "$&d_close $&d_open $&t_rise" > timing.txt
 
@@ -177,7 +177,7 @@ alterparam d_close = $&d_close
 alterparam d_open = $&d_open
 reset
 tran 10p 110n 0
-wrdata pattern.dat v(clip) v(ant) v(drive) v(tank) i(vit) i(vdd) i(vsub) v(xclip.gate) v(xclip.swm) v(xclip.midh) v(xclip.midl) v(vref_h) v(vref_l) v(vref_s) v(sw)
+wrdata pattern.dat v(clip) v(ant) v(drive) v(tank) i(vit) i(vdd) i(vsub) v(xclip.gate) v(xclip.swm) v(xclip.midh) v(xclip.midl) v(vref_h) v(vref_l) v(vref_s) v(sw) v(xclip.shunt)
 echo "$t_next" >> timing.txt
 .endc
 

@@ -14,7 +14,7 @@ from wetpulse.energy import band_fraction, bit_energies, on_off_db  # noqa: E402
 from wetpulse.records import load_wrdata, zero_crossings  # noqa: E402
 
 COLUMNS = ["clip", "ant", "drive", "tank", "i_tank", "i_vdd", "i_sub", "gate", "swm", "midh", "midl",
-           "vref_h", "vref_l", "vref_s", "sw"]
+           "vref_h", "vref_l", "vref_s", "sw", "shunt"]
 PERIOD = 1 / 915e6
 BIT = 4 * PERIOD
 QUARTER = PERIOD / 4
@@ -84,26 +84,55 @@ def main():
     # Pattern
     # ------------------------------------------------------------------------------
     tp, p = load(folder / "pattern.dat")
-    edge_grid = t_zero - QUARTER + BIT * np.arange(BITS.size)
-    energies = bit_energies(tp, p["ant"], edge_grid[0] + PERIOD / 8, BIT, BITS.size)
+    gate = p["gate"]
+    gate_edges = np.sort(np.concatenate((zero_crossings(tp, gate - vdd / 2, "rising"),
+                                         zero_crossings(tp, gate - vdd / 2, "falling"))))
+    gate_edges = gate_edges[gate_edges > t_zero - BIT]
+    if gate_edges.size == 0:
+        raise SystemExit("pulse_post: the switch gate never crossed mid-swing")
+
+    # Bits without a data change take the grid that the measured switch edges set.
+    bit_grid = t_zero - QUARTER + BIT * np.arange(BITS.size)
+    slot = np.round((gate_edges - bit_grid[0]) / BIT).astype(int)
+    if np.any(slot >= BITS.size) or np.any(np.diff(slot) == 0):
+        raise SystemExit("pulse_post: switch edges off the bit grid")
+    offset = gate_edges - bit_grid[slot]
+    if np.max(np.abs(offset)) > QUARTER / 2:
+        raise SystemExit("pulse_post: switch edges off the bit grid")
+    switch_edges = bit_grid + float(np.median(offset))
+    switch_edges[slot] = gate_edges
+    energies = np.array([bit_energies(tp, p["ant"], edge + PERIOD / 8, BIT, 1)[0]
+                         for edge in switch_edges])
     result = on_off_db(energies, BITS, after_change=False)
     show("on_off_db", result.db)
     ones = energies[BITS == 1]
     after_one = energies[(BITS == 0) & (np.roll(BITS, 1) == 1)]
     after_zero = energies[(BITS == 0) & (np.roll(BITS, 1) == 0)][1:]
+    before_one = energies[(BITS == 0) & (np.roll(BITS, -1) == 1)]
     show("closing_zero_db", 10 * np.log10(ones.min() / after_one.max()))
     show("steady_zero_db", 10 * np.log10(ones.min() / after_zero.max()))
+    show("opening_zero_db", 10 * np.log10(ones.min() / before_one.max()))
     first_ones = energies[(BITS == 1) & (np.roll(BITS, 1) == 0)]
     show("opening_one_db", 10 * np.log10(first_ones.min() / ones.max()))
 
-    gate = p["gate"]
-    gate_edges = np.sort(np.concatenate((zero_crossings(tp, gate - vdd / 2, "rising"),
-                                         zero_crossings(tp, gate - vdd / 2, "falling"))))
-    gate_edges = gate_edges[gate_edges > t_zero - BIT]
     ones_phase = t_zero + PERIOD * np.round((gate_edges + QUARTER - t_zero) / PERIOD)
-    if gate_edges.size == 0:
-        raise SystemExit("pulse_post: the switch gate never crossed mid-swing")
     show("switch_lead_ps", 1e12 * float(np.median(ones_phase - gate_edges)))
+
+    # The shunt may close before the gate crosses, so take the nearest crossing.
+    shunt = p["shunt"]
+    delays = []
+    for direction in ("rising", "falling"):
+        shunt_edges = zero_crossings(tp, shunt - vdd / 2, direction)
+        gate_crossings = zero_crossings(tp, gate - vdd / 2, direction)
+        gate_crossings = gate_crossings[gate_crossings > t_zero - BIT]
+        if shunt_edges.size == 0 or gate_crossings.size == 0:
+            raise SystemExit("pulse_post: the ANT shunt gate does not follow the switch gate")
+        nearest = [shunt_edges[np.argmin(np.abs(shunt_edges - g))] - g for g in gate_crossings]
+        if max(np.abs(nearest)) > BIT / 4:
+            raise SystemExit("pulse_post: the ANT shunt gate does not follow the switch gate")
+        delays.append(nearest)
+    show("shunt_close_ps", 1e12 * float(np.median(delays[0])))
+    show("shunt_open_ps", 1e12 * float(np.median(delays[1])))
 
     slews = []
     for direction in ("rising", "falling"):
@@ -113,7 +142,7 @@ def main():
         slews += [b - a for a in first[first > t_zero - BIT] for b in last[last > a][:1]]
     show("gate_slew_ps", 1e12 * float(np.median(slews)))
 
-    start, stop = edge_grid[RIPPLE_BITS.start], edge_grid[RIPPLE_BITS.stop - 1] + BIT
+    start, stop = switch_edges[RIPPLE_BITS.start], switch_edges[RIPPLE_BITS.stop - 1] + BIT
     block = window(tp, start, stop)
     ripples = {name: 1e3 * np.ptp(p[name][block]) for name in ("vref_h", "vref_l", "vref_s")}
     for name, value in ripples.items():

@@ -33,6 +33,15 @@ level, so each rising clock arrived as 0 to X and X to 1, two positive edges. Ev
 project now has equal low and high thresholds at VDD/2, and the source then sent the PRBS5 period bit for
 bit (ngspice run of the source alone at 1.2 V).
 
+1.4 One co-simulation a run
+---------------------------
+
+The top bench first sent its data from a second Icarus module beside dll_control. ngspice crashed
+(segmentation fault) with two d_cosim instances in one run, whether Icarus, Verilator or one of each;
+each alone ran clean. The bench's data source is now an XSPICE d_state machine whose table
+(wetpulse.prbs.state_table) sends the PRBS5 period from the first bit clock with LOCK high and ones after
+it, so dll_control keeps the one co-simulation.
+
 2. Threshold DAC, bias, peak detector and comparator
 ====================================================
 
@@ -93,9 +102,8 @@ brought it to 54% unloaded and about 59% with the PA as load. This is still open
 ----------------------------------
 
 With no stack current the drivers lost regulation (loop gain below unity). A standing current of
-40 uA in vref_high and vref_switch restored it. The drivers bench gives 81 degrees at typical and 80 at
-slow; at fast, vref_low's loop gain never reaches unity because the driver sits at its rail, which is
-open.
+40 uA in vref_high and vref_switch restored it (drivers bench, schematic, 81 degrees at typical and 80 at
+slow). The fast corner failed next, see 3.6.
 
 3.4 Soft clamps leave CLIP nearly sinusoidal
 --------------------------------------------
@@ -109,11 +117,58 @@ This is what caps the band fraction and the pulse energy, about 1 fJ a pulse.
 
 With the switch a quarter period ahead of the tank current, the switch opens at the lower stack's current
 peak, and CLIP falls from VREF_S (0.12 V) to its low rest (-0.34 V) within the last 0 bit's window. That
-0 carries 0.34 fJ against about 8 fJ for a 1, and zeros between zeros still carry 0.066 fJ of tank
-harmonics (2.74 GHz) through the 15 ohm of the closed switch and its cascode. The pulse bench reads
-12.3 dB at typical and 8.0 dB at slow against 20 dB. This is open and is being worked.
+0 carried 0.34 fJ against about 8 fJ for a 1, and zeros between zeros still carried 0.066 fJ of tank
+harmonics (2.74 GHz) through the 15 ohm of the closed switch and its cascode. The pulse bench read
+12.3 dB at typical and 8.0 dB at slow against 20 dB.
 
-3.6 Band fraction attempts
+The fix is a second shunt switch from ANT to VSS in the clipper (120 um, about 5 ohm). ANT rests at VSS
+through L_hp, so closing and opening it makes no step. It closes with the OOK switch and opens about
+290 ps after the OOK switch's gate falls at typical (464 ps at slow, 203 ps at fast), after the 0's window
+has ended and before most of the first pulse, so it absorbs both the harmonics and the opening step.
+The attempts, at typical unless marked (pulse bench or its scratch variants, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - On/off
+   * - First cut, windows on a nominal grid
+     - 12.3 dB
+   * - First cut, windows on each bit's own switch edge
+     - 12.9 dB
+   * - 60 um ANT shunt driven from the OOK switch's gate
+     - 16.6 dB
+   * - Low-threshold first inverter in the shunt driver
+     - 22.0 dB
+   * - Stronger shunt driver
+     - 24.2 dB
+   * - 120 um ANT shunt
+     - 25.9 dB
+   * - RC-delayed opening
+     - 27.3 dB, first 1 down 0.6 dB, delay far longer than calculated and corner-dependent, dropped
+   * - Shunt timed from the gate alone
+     - 26.3 dB, but 3.4 dB at slow (closed 164 ps late, after CLIP's landing) and 15.0 dB at fast
+       (opened only 137 ps after the gate)
+   * - Shunt closed by SW and opened by the gate (NOR), weak series pull-up
+     - 26.7 dB typical, 23.4 dB slow, 28.7 dB fast
+
+A shunt that closed about 200 ps after the gate kicked ANT positive inside the 0's window through its
+gate, so it now closes with SW, by the time the gate crosses mid-swing. The ones' energy and the band
+fraction did not drop. ANT swings only about 18 mV in ones, so the shunt's drain junction is never
+forward biased. At slow the shunt opens 464 ps after the gate and overlaps the first pulse, so the first 1
+of a run is 1.1 dB weaker.
+
+3.6 Reference drivers stuck at fast
+-----------------------------------
+
+The error amplifiers of vref_low and vref_high swing only to about V_GS plus half the tail current times
+their load resistor, 0.7 to 0.8 V. At fast and 1.32 V, vref_low's source device then stayed on, VREF_L sat
+at its rail and the loop gain never reached unity. Doubling both tail currents gives 79.5, 78.6 and 81.8
+degrees at typical, slow and fast (drivers bench, schematic). vref_switch's standing current went from 40
+to 120 uA, which lifted its loop from 4.7 to 11.8 MHz and cut the VREF_S ripple from 44 to 33 mV at
+typical and 11 mV at slow. At fast the ripple is 81 mV against 20 mV, which is open.
+
+3.7 Band fraction attempts
 --------------------------
 
 The three attempts of the plan were run on the pulse path (pulse bench or its scratch variants,
@@ -135,11 +190,3 @@ schematic, typical). The best is 0.12, far below the specification's 0.5.
      - eight pairs from 0.1 to 1.9 pF and 0.8 to 4 nH; the stack width was not varied
      - 0.076 at best (0.1 pF, 2 nH), with less than half the pulse energy
 
-1.4 One co-simulation a run
----------------------------
-
-The top bench first sent its data from a second Icarus module beside dll_control. ngspice crashed
-(segmentation fault) with two d_cosim instances in one run, whether Icarus, Verilator or one of each;
-each alone ran clean. The bench's data source is now an XSPICE d_state machine whose table
-(wetpulse.prbs.state_table) sends the PRBS5 period from the first bit clock with LOCK high and ones after
-it, so dll_control keeps the one co-simulation.

@@ -179,3 +179,29 @@ the findings above, so it is covered where that finding is.
    * - LOCK rises before the loop has settled
      - DR16
      - Logic part closed (64 lead readings); the dll bench is not built yet.
+
+3. Changes after the reviews
+============================
+
+The pulse bench showed that the plan's OOK switch alone cannot reach the specification's on/off ratio,
+so the clipper gained a part that the reviews did not see. Its case is kept here in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CH1
+     - With the switch a quarter period ahead of the tank current, it opens at the lower stack's current
+       peak and CLIP falls from VREF_S to about -0.34 V inside the last 0's window, and tank harmonics
+       leak through the closed switch in every 0. The pulse bench read 12.3 dB at typical and 8.0 dB at
+       slow.
+     - high
+     - A shunt switch from ANT to VSS, closed with the OOK switch and opened about T/4 after the OOK
+       switch's gate falls. ANT rests at VSS through L_hp, so the shunt makes no step of its own.
+     - Pulse bench rows pulse_on_off (26.7, 23.4 and 28.7 dB at typical, slow and fast) and
+       pulse_lv_rating in the project's own configuration; the top bench row on_off.

@@ -105,3 +105,45 @@ C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=C1 model=cap_cmim w=11.5e-6 l=11.5e-
 C {lab_pin.sym} 2100 -30 0 0 {name=l57 lab=CLIP}
 C {lab_pin.sym} 2100 30 0 0 {name=l58 lab=ANT}
 T {C_hp} 2140 -20 0 0 0.2 0.2 {}
+T {ANT shunt} 2480 -90 0 0 0.3 0.3 {}
+T {SW closes it about when GATE crosses, and GATE opens it about 290 ps after its own
+fall, so it takes up both switch steps and is off before the first pulse.} 2480 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 0 0 0 {name=M15 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 -30 0 0 {name=l59 lab=ANT}
+C {lab_pin.sym} 2500 0 0 0 {name=l60 lab=SHUNT}
+C {lab_pin.sym} 2540 30 0 0 {name=l61 lab=VSS}
+C {lab_pin.sym} 2540 0 0 0 {name=l62 lab=VSS}
+T {5 ohm, ANT swings only 20 mV} 2580 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 180 0 0 {name=M16 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 150 0 0 {name=l63 lab=VDD}
+C {lab_pin.sym} 2500 180 0 0 {name=l64 lab=GATE}
+C {lab_pin.sym} 2540 210 0 0 {name=l65 lab=SHUNTP}
+C {lab_pin.sym} 2540 180 0 0 {name=l66 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 360 0 0 {name=M17 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 330 0 0 {name=l67 lab=SHUNTB}
+C {lab_pin.sym} 2500 360 0 0 {name=l68 lab=GATE}
+C {lab_pin.sym} 2540 390 0 0 {name=l69 lab=VSS}
+C {lab_pin.sym} 2540 360 0 0 {name=l70 lab=VSS}
+T {NOR of GATE and SW, weak pull-up delays the opening} 2580 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 540 0 0 {name=M18 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 510 0 0 {name=l71 lab=VDD}
+C {lab_pin.sym} 2500 540 0 0 {name=l72 lab=SHUNTB}
+C {lab_pin.sym} 2540 570 0 0 {name=l73 lab=SHUNT}
+C {lab_pin.sym} 2540 540 0 0 {name=l74 lab=VDD}
+T {0.2 pF of shunt gate in 40 ps} 2580 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 720 0 0 {name=M19 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 690 0 0 {name=l75 lab=SHUNT}
+C {lab_pin.sym} 2500 720 0 0 {name=l76 lab=SHUNTB}
+C {lab_pin.sym} 2540 750 0 0 {name=l77 lab=VSS}
+C {lab_pin.sym} 2540 720 0 0 {name=l78 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 180 0 0 {name=M20 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 150 0 0 {name=l79 lab=SHUNTP}
+C {lab_pin.sym} 2920 180 0 0 {name=l80 lab=SW}
+C {lab_pin.sym} 2960 210 0 0 {name=l81 lab=SHUNTB}
+C {lab_pin.sym} 2960 180 0 0 {name=l82 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 360 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 330 0 0 {name=l83 lab=SHUNTB}
+C {lab_pin.sym} 2920 360 0 0 {name=l84 lab=SW}
+C {lab_pin.sym} 2960 390 0 0 {name=l85 lab=VSS}
+C {lab_pin.sym} 2960 360 0 0 {name=l86 lab=VSS}
+T {small, so the shunt lands with the switch} 3000 340 0 0 0.2 0.2 {}

@@ -39,12 +39,12 @@ C {lab_pin.sym} -20 540 0 0 {name=l14 lab=NB}
 C {lab_pin.sym} 20 570 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 540 0 0 {name=l16 lab=VSS}
 T {error amplifier} 380 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=M5 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 0 {name=l17 lab=TAIL}
 C {lab_pin.sym} 400 0 0 0 {name=l18 lab=NB}
 C {lab_pin.sym} 440 30 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 440 0 0 0 {name=l20 lab=VSS}
-T {20 uA} 480 -20 0 0 0.2 0.2 {}
+T {40 uA, so G falls far enough to shut M10 at fast} 480 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 180 0 0 {name=M6 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 150 0 0 {name=l21 lab=MIR}
 C {lab_pin.sym} 400 180 0 0 {name=l22 lab=REP}

@@ -22,12 +22,12 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IREF}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=IREF}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=M2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=M2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} -20 180 0 0 {name=l6 lab=IREF}
 C {lab_pin.sym} 20 210 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 20 180 0 0 {name=l8 lab=VDD}
-T {20 uA} 60 160 0 0 0.2 0.2 {}
+T {40 uA, so G rises far enough to shut M10 at fast} 60 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=M3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} -20 360 0 0 {name=l10 lab=IREF}

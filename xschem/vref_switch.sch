@@ -65,12 +65,12 @@ C {lab_pin.sym} 820 180 0 0 {name=l32 lab=EN}
 C {lab_pin.sym} 860 210 0 0 {name=l33 lab=G}
 C {lab_pin.sym} 860 180 0 0 {name=l34 lab=VDD}
 T {EN low parks VREF at VSS} 900 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 360 0 0 {name=M9 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 360 0 0 {name=M9 l=0.5u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 330 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 820 360 0 0 {name=l36 lab=IREF}
 C {lab_pin.sym} 860 390 0 0 {name=l37 lab=VREF}
 C {lab_pin.sym} 860 360 0 0 {name=l38 lab=VDD}
-T {40 uA keeps the loop closed in ones} 900 340 0 0 0.2 0.2 {}
+T {120 uA keeps the loop fast in ones} 900 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 540 0 0 {name=C1 model=cap_cmim w=115.5e-6 l=115.5e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 840 510 0 0 {name=l39 lab=VREF}
 C {lab_pin.sym} 840 570 0 0 {name=l40 lab=VSS}
