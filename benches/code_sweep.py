@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/wetpulse_cases.toml"
 GRID = [32, 96, 160, 224]
+JOBS = 4
 FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -25,7 +26,7 @@ def figures(folder):
 
 def sweep(corner, grid):
     spread = ",".join(str(code) for code in grid)
-    command = ["signoff", "sim", CONFIG, "pulse", "--corner", corner,
+    command = ["signoff", "sim", "-j", str(JOBS), CONFIG, "pulse", "--corner", corner,
                "--at", f"code_high={spread}", "--at", f"code_low={spread}"]
     print("running:", " ".join(command), flush=True)
     subprocess.run(command, cwd=ROOT, check=False)
