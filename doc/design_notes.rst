@@ -190,3 +190,42 @@ schematic, typical). The best is 0.12, far below the specification's 0.5.
      - eight pairs from 0.1 to 1.9 pF and 0.8 to 4 nH; the stack width was not varied
      - 0.076 at best (0.1 pF, 2 nH), with less than half the pulse energy
 
+
+4. DLL
+======
+
+4.1 Delay line stopped at low VCTL
+----------------------------------
+
+A current-starved stage could not finish its swing within half a bit clock at the low end of VCTL, and
+CKD stopped. A floor current of 16 uA from IREF keeps the line toggling at any VCTL.
+
+4.2 Slow bias start and weak preset switch
+------------------------------------------
+
+10 uA into the 1 pF IREF pad took about 60 ns to settle, so the line and the VCTL preset were unbiased at
+release. A 1.2 pF capacitor from the inverted EN kicks IREF to its diode voltage, and it settles in about
+15 ns. A PMOS preset switch with its bulk at VDD barely conducted at 0.6 to 0.7 V; it now sits in its own
+well at the preset voltage with an NMOS in parallel, and the preset current flows only while PRESET is
+high.
+
+4.3 Error amplifier kicked VCTL at release
+------------------------------------------
+
+With a Miller-compensated amplifier, forcing VCTL during the preset left the Miller capacitor in the
+wrong state and VCTL jumped by about 0.3 V at release. The amplifier is now an OTA integrating on a
+grounded capacitor, so VCTL is the whole integrator state. Long-channel mirrors (L = 8 um) put poles near
+4 MHz and left 23 degrees; L = 4 um and a 40/2 um input pair give 49 degrees at the low-VCTL end (loop
+bench, schematic, typical). A 50 nA start-up leak took 110 ns to start the bias; a bleed device from the
+PMOS to the NMOS bias starts it in 15 ns, at the cost of 47 uA against 40 uA.
+
+4.4 First cut does not lock
+---------------------------
+
+At typical and tank phase 0 the first cut does not lock within 600 ns (dll bench, schematic, with a
+behavioural tone standing in for the gate drive). The quarter-period sampler's effective tau_d is about
+210 ps because its clock comes through the pulse flip-flops, so the first coarse choice is wrong and the
+release repeats at 364 ns. The loop then settles about +50 ps off T/4, although the open-loop detector's
+zero lies at 272.9 ps, and the detector has a dead zone of about 80 ps near L = 0. The coarse step is
++189 ps off T/2 at slow and -99 ps at fast (delay_line bench), against the 60 ps that tau_d covers. This
+is open and is being worked.

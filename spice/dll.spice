@@ -1,0 +1,39 @@
+* ------------------------------------------------------------------------------
+* dll.spice : delay-locked loop of the OOK switch edge
+* ------------------------------------------------------------------------------
+
+.subckt dll VDD VSS EN IREF_DLY IREF_PD BIT_CLK DRIVE DATA SW LOCK
+
+* Delay line and data path
+xline   VDD VSS EN IREF_DLY BIT_CLK VCTL COARSE CKD   delay_line
+xpath   VDD VSS EN BIT_CLK CKD DATA SW X               data_path
+
+* Phase detector and error amplifier
+xdetect VDD VSS EN IREF_PD DRIVE X PRESET VCTL FA FB LEAD PACT VEND BIT_CLK phase_detector
+xamp    VDD VSS EN FB FA VCTL                          error_amp
+
+* Wire loads, 0.2 fF/um
+xwckd   CKD  VSS cap_cmim w=3u   l=3u      $ 14 fF, 70 um to data_path
+xwx     X    VSS cap_cmim w=3u   l=3u      $ 14 fF, 70 um to phase_detector
+xwctl   VCTL VSS cap_cmim w=3.7u l=3.7u    $ 21 fF, 100 um across the core
+xwclk   BIT_CLK VSS cap_cmim w=4.5u l=4.5u $ 31 fF, 150 um from the pad
+xwfa    FA   VSS cap_cmim w=2u   l=2u      $ 6 fF
+xwfb    FB   VSS cap_cmim w=2u   l=2u      $ 6 fF
+
+* Sequencing logic
+* The bridges have no unknown band: a 0 to X to 1 input is two rising edges
+* in Icarus and would count every bit clock twice.
+.model dll_ctl   d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dll_control.vvp"] delay=20p
+.model to_logic  adc_bridge(in_low={vdd*0.5} in_high={vdd*0.5} rise_delay=20p fall_delay=20p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
+aadc [BIT_CLK EN LEAD PACT VEND] [d_clk d_en d_lead d_pact d_vend] to_logic
+actl [d_clk d_en d_lead d_pact d_vend] [d_coarse d_preset d_lock] dll_ctl
+adac [d_coarse d_preset d_lock] [COARSE PRESET lock_logic] to_analog
+
+* LOCK output buffer
+xlk1p lock_b lock_logic VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xlk1n lock_b lock_logic VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xlk2p LOCK   lock_b     VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+xlk2n LOCK   lock_b     VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+
+.ends dll

@@ -1,0 +1,107 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {error_amp.sch : self-biased PMOS-input error amplifier} -300 -520 0 0 0.4 0.4 {}
+T {Self-biased reference} -40 -110 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pb}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=pb}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MB2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=VDD}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=pb}
+C {lab_pin.sym} 320 30 0 0 {name=l7 lab=nb}
+C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MB3 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=pb}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=nb}
+C {lab_pin.sym} 620 30 0 0 {name=l11 lab=rs}
+C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
+T {4x MB4} 640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MB4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=nb}
+C {lab_pin.sym} 880 0 0 0 {name=l14 lab=nb}
+C {lab_pin.sym} 920 30 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RB w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -30 0 0 {name=l17 lab=rs}
+C {lab_pin.sym} 1200 30 0 0 {name=l18 lab=VSS}
+T {sets 5 uA} 1240 40 0 0 0.2 0.2 {}
+T {Start-up and enable} -40 210 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=MS1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 290 0 0 {name=l19 lab=pb}
+C {lab_pin.sym} -20 320 0 0 {name=l20 lab=EN}
+C {lab_pin.sym} 20 350 0 0 {name=l21 lab=nb}
+C {lab_pin.sym} 20 320 0 0 {name=l22 lab=VSS}
+T {bleeds pb into nb: microamps when off, little once pb and nb settle} 40 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 320 0 0 {name=ME1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 290 0 0 {name=l23 lab=VDD}
+C {lab_pin.sym} 280 320 0 0 {name=l24 lab=EN}
+C {lab_pin.sym} 320 350 0 0 {name=l25 lab=pb}
+C {lab_pin.sym} 320 320 0 0 {name=l26 lab=VDD}
+T {Input stage} -40 530 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=M1 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 610 0 0 {name=l27 lab=tail}
+C {lab_pin.sym} -20 640 0 0 {name=l28 lab=INM}
+C {lab_pin.sym} 20 670 0 0 {name=l29 lab=n1}
+C {lab_pin.sym} 20 640 0 0 {name=l30 lab=VDD}
+T {weak inversion for gm, 80 um2 for offset} 40 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 640 0 0 {name=M2 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 610 0 0 {name=l31 lab=tail}
+C {lab_pin.sym} 280 640 0 0 {name=l32 lab=INP}
+C {lab_pin.sym} 320 670 0 0 {name=l33 lab=n2}
+C {lab_pin.sym} 320 640 0 0 {name=l34 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 640 0 0 {name=M3 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 610 0 0 {name=l35 lab=n1}
+C {lab_pin.sym} 580 640 0 0 {name=l36 lab=n1}
+C {lab_pin.sym} 620 670 0 0 {name=l37 lab=VSS}
+C {lab_pin.sym} 620 640 0 0 {name=l38 lab=VSS}
+T {low VGS keeps M1 and M2 saturated at 75 mV in} 640 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 640 0 0 {name=M4 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 610 0 0 {name=l39 lab=n2}
+C {lab_pin.sym} 880 640 0 0 {name=l40 lab=n2}
+C {lab_pin.sym} 920 670 0 0 {name=l41 lab=VSS}
+C {lab_pin.sym} 920 640 0 0 {name=l42 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 640 0 0 {name=M5 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 610 0 0 {name=l43 lab=VDD}
+C {lab_pin.sym} 1180 640 0 0 {name=l44 lab=pb}
+C {lab_pin.sym} 1220 670 0 0 {name=l45 lab=tail}
+C {lab_pin.sym} 1220 640 0 0 {name=l46 lab=VDD}
+T {10 uA tail} 1240 680 0 0 0.2 0.2 {}
+T {Current outputs} -40 850 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=M6 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 930 0 0 {name=l47 lab=VCTL}
+C {lab_pin.sym} -20 960 0 0 {name=l48 lab=n2}
+C {lab_pin.sym} 20 990 0 0 {name=l49 lab=VSS}
+C {lab_pin.sym} 20 960 0 0 {name=l50 lab=VSS}
+T {long outputs set the DC gain} 40 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 960 0 0 {name=M7 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 930 0 0 {name=l51 lab=n3}
+C {lab_pin.sym} 280 960 0 0 {name=l52 lab=n1}
+C {lab_pin.sym} 320 990 0 0 {name=l53 lab=VSS}
+C {lab_pin.sym} 320 960 0 0 {name=l54 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 960 0 0 {name=M8 l=4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 930 0 0 {name=l55 lab=VDD}
+C {lab_pin.sym} 580 960 0 0 {name=l56 lab=n3}
+C {lab_pin.sym} 620 990 0 0 {name=l57 lab=n3}
+C {lab_pin.sym} 620 960 0 0 {name=l58 lab=VDD}
+T {wide: VCTL reaches 0.95 V at 1.08 V} 640 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 960 0 0 {name=M9 l=4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 930 0 0 {name=l59 lab=VDD}
+C {lab_pin.sym} 880 960 0 0 {name=l60 lab=n3}
+C {lab_pin.sym} 920 990 0 0 {name=l61 lab=VCTL}
+C {lab_pin.sym} 920 960 0 0 {name=l62 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1200 960 0 0 {name=CC model=cap_cmim w=41.6u l=41.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 930 0 0 {name=l63 lab=VCTL}
+C {lab_pin.sym} 1200 990 0 0 {name=l64 lab=VSS}
+T {2.6 pF integrates: VCTL is the whole state, so the preset leaves no kick} 1240 1000 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -300 -380 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -300 -360 0 0 {name=p3 lab=EN}
+C {ipin.sym} -300 -340 0 0 {name=p4 lab=INP}
+C {ipin.sym} -300 -320 0 0 {name=p5 lab=INM}
+C {opin.sym} -300 -300 0 0 {name=p6 lab=VCTL}
