@@ -14,6 +14,7 @@ XM2 MID MID VSS VSS sg13_lv_nmos w=50u
 + l=0.13u ng=10 m=1
 XM3 OUT GATE CLIP VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=1
 XR1 OUT VSS VSS rppd w=0.5e-6 l=4e-6 m=1 b=0
+XC1 OUT VSS cap_cmim w=3u l=3u $ 14 fF, wire to the core
 .ends
 """
 TOP = """.subckt top VDD VSS ANT

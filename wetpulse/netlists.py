@@ -11,7 +11,7 @@ def _cards(text):
     """Lines with continuations joined and comments dropped."""
     cards = []
     for line in text.splitlines():
-        line = line.split(";")[0].rstrip()
+        line = re.split(r";|\s\$(?:\s|$)", line)[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.lstrip().startswith("+") and cards:
