@@ -23,77 +23,84 @@ plan now contains and the test or run that covers it. A finding whose run does n
        little energy in band, and faster edges break 6 mW.
      - high
      - Edge equation and clamp power sized together on the pulse bench.
-     - None yet: the pulse bench (edge time, band fraction, power) and the top bench rows
-       band_fraction and power are not built.
+     - Pulse bench at every corner (edge_ps, band_fraction, supply_mw; row pulse_band_fraction of the
+       project's configuration); top bench rows band_fraction and power. Edges stay near 285 ps and the
+       band fraction near 0.07, so the row is open.
    * - DR2
      - Pulse A set by X and cleared by a flip-flop clocked by P is one clock-to-output delay long, which
        moves the lock point to about 80 ps of lead.
      - high
      - Both ends of A pass through identical flip-flop and gate paths.
-     - None yet: the open-loop phase detector run and the dll bench are not built.
+     - Loop bench: the open-loop detector's zero (pd_zero_lead_ps, 272.9 ps at typical); dll bench
+       row dll_phase.
    * - DR3
      - The tank node's crossing moves by about 126 ps with the data, and with DATA low at enable the
        digitizer may never see the release edges.
      - high
      - P is taken from the PA gate drive, with a fixed delay for the PA and tank phase.
-     - None yet: the top bench (DATA low until LOCK) is not built.
+     - Top bench: DATA low from EN until LOCK, then PRBS5; it prints the lead of the switch gate
+       against the tank current (lead_ps, phase_error_ps).
    * - DR4
      - A switch ground far from the clip node's low level makes a pulse at each change of the data, and
        the references' load follows the data.
      - high
      - VREF_S servoed near the low clamp through a replica; vref_high holds within 20 mV over five ones
        and four zeros. With soft clamps the step is about 0.3 V.
-     - None yet: the top bench row on_off and the reference ripple of the pulse bench are not built.
+     - Pulse bench (ripple_h_mv, ripple_l_mv, ripple_s_mv; row pulse_on_off); top bench row on_off.
+       VREF_S ripple exceeds 20 mV at typical and fast, which is open.
    * - DR5
      - From an arbitrary tank phase the loop must move up to 3T/4, where the line's gain varies 4 to 8
        times, so a stable loop is too slow to lock in 400 ns.
      - high
      - The quarter-period reading at release selects a T/2 coarse step, so the loop moves at most T/4.
-     - None yet: the loop bench and the dll bench at four tank phases are not built.
+     - Loop bench at both ends of the fine range (row ea_phase_margin); dll bench at four tank phases
+       (rows dll_lock_time, dll_phase).
    * - DR6
      - At slow and 0 °C some code pairs took CLIP below VSS or put more than 1.65 V across the switch.
      - high
      - Replaced by DR17: the reference drivers servo replica stacks, so a code sets a clip level.
-     - None yet: the top bench row lv_rating and the pulse bench at slow are not built.
+     - Top bench row lv_rating; pulse bench row pulse_lv_rating at every corner.
    * - DR7
      - The error amplifier's inputs sit near VDD/16, where a complementary self-biased pair carries no
        current and the loop never starts.
      - high
      - PMOS input pair with its own self-biased tail and a start-up path.
-     - None yet: the startup and loop benches are not built.
+     - Startup bench (row startup: the error amplifier starts from 0 V at every corner); loop bench
+       (row ea_phase_margin).
    * - DR8
      - With the tone lost, P stays low, every reading is lead, LOCK stays high and VCTL runs to a rail.
      - medium
      - A lead reading needs a P edge since the previous X edge; two bit clocks without P clear LOCK and
        repeat the release.
      - dll_control bench (``make rtl``), cases "two clocks without P clear lock" and "no lock without
-       P". The dll run with the tone stopped is not built yet.
+       P". The dll run with the tone stopped is open.
    * - DR9
      - Binary-tree DACs and a large top level would take 32 to 40 minutes a corner.
      - high
      - Device ceilings per leaf, 4 + 4 bit DACs, sequencing in SystemVerilog.
-     - None yet: the device counts of the leaves and the top netlist are not built.
+     - Device counts of every leaf and of the top netlist in the README (543 MOS at the top); each
+       bench's run time in the CI log.
    * - DR10
      - The first start-up schedule left 235 ps of error at 250 ns.
      - medium
      - P valid at 20 ns, release at about 40 ns, a move of at most T/4.
-     - None yet: dll lock time at four tank phases is not built.
+     - dll bench row dll_lock_time at four tank phases.
    * - DR11
      - Systematic error plus three sigma of random error at slow came to 72 ps against 60 ps.
      - medium
      - Systematic error within 30 ps and random error within 6.5 ps (1 sigma) at slow.
-     - None yet: the dll mismatch rows are not built.
+     - dll bench rows dll_mismatch_lock and dll_mismatch_phase (20 samples at slow).
    * - DR12
      - A coarse step 19% long at slow leaves L near T, where the fine range ends still lagging.
      - high
      - The sampler reads P a delay tau_d after X, larger than the step error plus its aperture.
-     - None yet: the delay_line bench and the dll runs at four tank phases at slow and fast are not
-       built.
+     - Delay-line bench (row coarse_step_error of the project's configuration: +189 ps at slow and
+       -99 ps at fast, open). The dll runs at four tank phases at slow and fast are open.
    * - DR13
      - Equal high and low times give only odd harmonics, so the band fraction was about 0.22.
      - high
      - Replaced by DR18: a high time near T/3 needs a passive path.
-     - None yet: the band fraction attempts of the pulse bench are not built.
+     - The three band fraction attempts in the design notes; pulse bench row pulse_band_fraction.
    * - DR14
      - A supply sag after lock slows the X path by 150 to 200 ps and runs the fine delay to its end
        while LOCK stays high.
@@ -101,7 +108,7 @@ plan now contains and the test or run that covers it. A finding whose run does n
      - The fine range covers the drift; VCTL at an end clears LOCK, and 64 readings there repeat the
        release.
      - dll_control bench (``make rtl``), cases "range end clears lock" and "retry after 64 end
-       readings". The dll run with the supply ramp is not built yet.
+       readings". The dll run with the supply ramp is open.
    * - DR15
      - EN falling during calibration lets the search finish against a stopped detector and keeps wrong
        codes until reset.
@@ -115,42 +122,45 @@ plan now contains and the test or run that covers it. A finding whose run does n
      - LOCK after 64 lead readings; the dll bench runs until the phase moves by less than 2 ps over 20
        bit clocks.
      - dll_control bench (``make rtl``), cases "no lock after 63 lead readings" and "lock after 64 lead
-       readings". The dll bench is not built yet.
+       readings"; the dll bench prints the phase at LOCK and at its end.
    * - DR17
      - Soft clamps need 1.2 V at 1 mA per stack, so the planned window cannot be reached and the switch
        closes on a 0.3 V step.
      - high
      - Reachable window, ratings with a cascode in the switch where needed, band fraction at risk.
-     - None yet: the pulse bench at slow with the widest and narrowest codes is not built.
+     - Pulse bench at slow with codes 255/0 and 0/255 (CLIP minimum -0.50 and -0.41 V, switch
+       |VGD| 1.58 and 1.49 V), and the code sweep over 16 pairs at every corner (benches/codes.csv).
    * - DR18
      - A DC sink on CLIP has no headroom, since CLIP rests below VSS and above 1.65 V.
      - high
      - No current source on CLIP; a passive path is one of the band fraction attempts.
-     - None yet: the pulse bench (high fraction, CLIP minimum, junction current) is not built.
+     - Pulse bench (high_fraction, clip_min_v, clip_junction_ua) at every corner.
    * - DR19
      - VREF_S cannot sit below VSS while it sinks, so the switch steps by about 0.5 V and on/off falls to
        about 17 dB.
      - high
      - VREF_S at +0.1 V or higher, switch gate slew near 150 ps, windows T/8 after each switch edge.
-     - None yet: the top bench row on_off and the pulse bench at slow are not built.
+     - Pulse bench on/off with both steps (closing_zero_db, opening_zero_db) at every corner; top bench
+       row on_off.
    * - DR20
      - A long coarse step at slow leaves starting phases that never lock, since every release makes the
        same choice.
      - high
      - Each repeated release takes the opposite coarse choice.
      - dll_control bench (``make rtl``), cases "retry flips the step out" and "tone back: retry flips
-       the step in". The dll run at slow from the worst start is not built yet.
+       the step in". The dll run at slow from the worst start is open.
    * - DR21
      - A gate delay standing for a phase angle moved the lock point 72 ps outside T/4.
      - high
      - P's delay stands only for the PA and tank; the lead is measured against the tank current.
-     - None yet: the dll bench is not built.
+     - dll bench row dll_phase, measured against the series tank's current.
    * - DR22
      - The counters would exceed the phase detector's device ceiling and the top level would reach 820
        MOS.
      - medium
      - Sequencing in dll_control through d_cosim; codes from a recorded sweep until calibration exists.
-     - dll_control runs in Icarus (``make rtl``). The device counts and run times are not built yet.
+     - dll_control runs in ngspice through d_cosim in the dll and top benches; device counts in the
+       README; run times in the CI log.
 
 2. Second review of the plan
 ============================
