@@ -1,6 +1,6 @@
-=====================
+======================
 Wetpulse design notes
-=====================
+======================
 
 Each design failure met on the way is kept here with its cause and its fix. Figures name the run that
 made them and whether they come from the model, the schematic or an extracted layout.

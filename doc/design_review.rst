@@ -1,6 +1,6 @@
-=====================
+======================
 Wetpulse design review
-=====================
+======================
 
 1. Findings
 ===========
@@ -129,7 +129,7 @@ plan now contains and the test or run that covers it. A finding whose run does n
      - high
      - Reachable window, ratings with a cascode in the switch where needed, band fraction at risk.
      - Pulse bench at slow with codes 255/0 and 0/255 (CLIP minimum -0.50 and -0.41 V, switch
-       |VGD| 1.58 and 1.49 V), and the code sweep over 16 pairs at every corner (benches/codes.csv).
+       VGD magnitude 1.58 and 1.49 V), and the code sweep over 16 pairs at every corner (benches/codes.csv).
    * - DR18
      - A DC sink on CLIP has no headroom, since CLIP rests below VSS and above 1.65 V.
      - high
