@@ -79,6 +79,8 @@ def main():
     if not delays:
         raise SystemExit("pulse_post: no DRIVE rise followed by a tank current rise")
     show("drive_to_tank_ps", 1e12 * float(np.median(delays)))
+    drive_level = np.interp(grid, t, v["drive"])
+    show("drive_duty_pct", 100 * float(np.mean(drive_level > (drive.min() + drive.max()) / 2)))
 
     # ------------------------------------------------------------------------------
     # Pattern

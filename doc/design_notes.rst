@@ -229,3 +229,26 @@ release repeats at 364 ns. The loop then settles about +50 ps off T/4, although 
 zero lies at 272.9 ps, and the detector has a dead zone of about 80 ps near L = 0. The coarse step is
 +189 ps off T/2 at slow and -99 ps at fast (delay_line bench), against the 60 ps that tau_d covers. This
 is open and is being worked.
+
+3.8 Gate drive duty cycle and the tank current
+----------------------------------------------
+
+A duty-cycle loop in the preamp (a slicer near VDD/2, its output averaged against VDD/3 and integrated
+onto the input pair's second gate) brought DRIVE to 50.0% at typical, 51.4% at slow and 49.2% at fast
+(pulse bench, schematic). An earlier version that averaged DRIVE itself settled at 54%, because DRIVE's
+rise creeps through the PA's turn-on plateau. The PA's gate is AC coupled, so its peak sits at the bias
+plus (1 - duty) times the swing, and at 50% the tank current rose from 3.13 to 4.85 mA: supply power went
+from 3.35 to 4.03 mW and the on/off ratio fell from 26.7 to 21.8 dB at typical and to 18.6 dB at slow.
+A lower PA bias (one scratch run at typical) gave 3.94 mA and 24.2 dB. The loop is not taken into the
+design until the PA bias is reworked with it at every corner, so DRIVE's duty cycle of about 59% stays
+open, with its share of the DLL's static phase error.
+
+3.9 VREF_S ripple at fast
+-------------------------
+
+The ripple at fast is a load-regulation error, not slow settling: in zeros the lower stack puts about
+0.8 mA into VREF_S, and vref_switch's error amplifier had a gain of only about 1.4 there, so VREF_S sat
+70 to 88 mV high for a whole run of zeros. A 120 uA tail, 60 kohm load and 120 pF brought it to 14 mV at
+typical and 33 mV at fast with 61 degrees of margin (scratch runs of the pulse and drivers benches); a
+three times wider sink device did not help. This resizing is held back with the duty-cycle loop above,
+so the ripple stays open at 33 mV (typical) and 81 mV (fast).
