@@ -252,3 +252,25 @@ The ripple at fast is a load-regulation error, not slow settling: in zeros the l
 typical and 33 mV at fast with 61 degrees of margin (scratch runs of the pulse and drivers benches); a
 three times wider sink device did not help. This resizing is held back with the duty-cycle loop above,
 so the ripple stays open at 33 mV (typical) and 81 mV (fast).
+
+4.5 Second attempt at lock with the real phase reference
+--------------------------------------------------------
+
+A second pass ran the dll bench with the real preamp, PA, series tank, clipper and reference drivers in
+place of the behavioural tone (scratch runs, schematic, typical, tank phase 0, 16 to 17 minutes each).
+None locked, so its changes are held back and the committed DLL is still the first cut. What it found:
+
+- The series tank's current crosses zero rising 21 to 28 ps after DRIVE falls through its median, not the
+  210 ps that the first bench assumed, so P lands 130 to 180 ps late against the real current and the loop
+  asks for more delay than the fine range has.
+- The clipper puts a dip down to -1.9 mA into each positive half wave of the tank current, so a zero
+  crossing detector with 0.1 mA of hysteresis saw two rising crossings a period; 60% of the current's
+  amplitude as hysteresis reads the true 1093 ps period.
+- With the clipper's own gate driver copied into data_path, X rises 23 ps before the switch gate and falls
+  13 ps after it; the rising and falling switch edges still settled 92 ps apart, 36 ps of it from the
+  replica.
+- Clocking the quarter-period sampler from the X pulse directly shortened tau_d from 210 to 160 to 190 ps,
+  still far from the 80 ps needed.
+- With the P path's 14 fF trim capacitor removed, the error crossed zero at about 100 ns but VCTL kept
+  falling and the switch edge slipped a whole tank period, which points at the detector's dead zone near
+  L = 0.
