@@ -28,10 +28,64 @@ RF_IN --> preamp --> pa --TANK==[L_pa]==[L_t C_t]==CLIP--> clipper --C_hp--> ANT
 
 ## 2. Results
 
-No row of the specification is met yet. The leaf cells, the top level and their benches are being built,
-and every row stands in `signoff/pending` with its reason until its bench prints a passing figure.
+The table below holds the figures of the latest runs, all on the schematic (xschem leaf netlists and the
+hand-written levels, no layout). The top bench's rows are printed by `signoff run signoff/wetpulse.toml`
+and the pulse-path rows by `signoff run signoff/wetpulse_cases.toml`; each row's unmet figure stands in
+`signoff/pending` with its reason.
 
-## 3. Use
+| Row | Limit | Figure at typical | Status |
+|---|---|---|---|
+| Bit errors, one PRBS5 period after LOCK (typical) | 0 | 0 (LOCK at 341.5 ns) | met |
+| On/off ratio, weakest 1 over strongest 0 (typical) | at least 20 dB | 24.9 dB | met |
+| Bit errors and on/off at every corner | as above | LOCK never rises at slow | open |
+| 3 to 5 GHz energy fraction | at least 0.5 | 0.084 | open |
+| Highest sg13_lv terminal voltage in the clipper | at most 1.65 V | 1.37 V (1.26 V at slow) | met at typical and slow |
+| Supply power, all ones after LOCK | at most 6 mW | 3.90 mW | met |
+| In-band efficiency (stretch) | at least 15% | 0.0024% | printed |
+| DLL lock time and phase, four tank phases | 400 ns, 40 ps | no lock in the dll bench | open |
+| DLL mismatch, 20 samples at slow | lock, 60 ps | no lock | open |
+| Error amplifier phase margin | at least 45 degrees | 49 degrees | open at slow and fast |
+| Reference driver phase margin | at least 45 degrees | 79.5 degrees (78.6 slow, 81.8 fast) | met |
+| Start-up of self-biased blocks | at least 0.5 | 0.97 (0.97 slow, 1.00 fast) | met |
+| Calibration, model, logic flow | | not built | open |
+
+The top bench figures at typical and slow come from the CI run of `.ci/run` on a fresh clone of this
+tree (top bench, schematic); the driver, start-up and loop figures from `signoff sim` runs of their benches
+at each corner (schematic). At typical the DLL locks, but with the switch edge 103 ps ahead of the tank
+current instead of 273 ps; the dll bench's own rows are open, see the design notes.
+
+The top bench takes its two threshold codes from the recorded code sweep in `benches/codes.csv`
+(`make codes`, the pair of the largest pulse energy on the pulse bench over a 4 by 4 grid at each corner),
+not from calibration, which is not built yet. It says so in its output.
+
+## 3. Leaf cells
+
+Each leaf is an xschem schematic in `xschem/`, netlisted by `make netlists`. The top level
+(`spice/wetpulse.spice`) and the DLL level (`spice/dll.spice`) are hand-written SPICE. The device counts
+below come from the netlists (`python3 -m wetpulse.netlists`).
+
+| Cell | MOS |
+|---|---|
+| bias | 20 |
+| clipper | 21 |
+| comparator | 16 |
+| data_path | 61 |
+| delay_line | 39 |
+| error_amp | 15 |
+| pa | 4 |
+| peak_detector | 14 |
+| phase_detector | 115 |
+| preamp | 10 |
+| threshold_dac | 96 |
+| vref_high | 12 |
+| vref_low | 11 |
+| vref_switch | 9 |
+| wetpulse (top level) | 543 |
+
+The top level counts the DLL level's LOCK buffer (4 MOS) besides its leaves, and stays under the
+ceiling of 600 MOS that keeps the top bench within its run time.
+
+## 4. Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
 xschem, ngspice, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run of `signoff` whose
