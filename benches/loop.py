@@ -16,9 +16,15 @@ from wetpulse.spice import SimulationError, environment, measures, run  # noqa: 
 
 BIT = 4.3716e-9
 TANK = BIT / 4
-LINE = ROOT / "build" / "netlist" / "delay_line.spice"
-PATH = ROOT / "build" / "netlist" / "data_path.spice"
-DETECTOR = ROOT / "build" / "netlist" / "phase_detector.spice"
+
+# Detector probes on each side of its zero, and the rounds allowed to find it
+PROBE = 50e-12
+ROUNDS = 3
+
+# Amplifier input sweep about VDD/16 that must place VCTL at both range ends
+SWEEP = 0.06
+SWEEP_STEP = 10e-6
+PLACEMENT = 0.02
 
 # Stand-in tank reference of the dll bench: the tank current rises this long
 # after DRIVE falls through its bias.
@@ -42,12 +48,11 @@ def supply():
 # ------------------------------------------------------------------------------
 
 
-def line_gain(header, folder):
+def line_gain(header, netlist, folder):
     vdd = supply()
     deck = f"""line gain at the range ends
 .include {header}
-.include {LINE}
-.include {PATH}
+.include {netlist}
 vdd  vdd 0 {vdd}
 ven  en_src 0 {vdd}
 ren  en_src en 50
@@ -105,7 +110,7 @@ echo "line_gain_high = $&ghigh"
 # ------------------------------------------------------------------------------
 
 
-def detector(header, folder, lead):
+def detector(header, netlist, folder, lead):
     """Filter difference FA - FB with the X edge lead seconds before the tank reference."""
     vdd = supply()
     # X toggles every bit; its crossing sits lead ahead of the reference rise.
@@ -116,7 +121,7 @@ def detector(header, folder, lead):
     x_start = x_cross - 75e-12
     deck = f"""phase detector open loop
 .include {header}
-.include {DETECTOR}
+.include {netlist}
 vdd  vdd 0 {vdd}
 ven  en_src 0 {vdd}
 ren  en_src en 50
@@ -144,6 +149,26 @@ echo "diff = $&diff"
 """
     name = f"detector_{round(lead * 1e12)}"
     return measures(run(deck, folder, name), ["diff"])["diff"]
+
+
+def detector_gain(header, netlist, folder):
+    """Slope and zero of the detector, probed on both sides of its own zero."""
+    # The zero moves with the P path's delay, so fixed leads can straddle the wrap at
+    # L = T or the dead zone at L = 0. Each round re-centres on the probe nearest zero.
+    nominal = supply() / BIT
+    centre = TANK / 4 - detector(header, netlist, folder, TANK / 4) / nominal
+    for _ in range(ROUNDS):
+        if not -TANK / 2 < centre < TANK:
+            raise SimulationError(f"the detector's zero lies outside the probed range ({centre * 1e12:.0f} ps)")
+        leads = (centre - PROBE, centre + PROBE)
+        diffs = [detector(header, netlist, folder, lead) for lead in leads]
+        slope = (diffs[1] - diffs[0]) / (leads[1] - leads[0])
+        if diffs[0] < 0 < diffs[1] and 0.5 < slope / nominal < 2:
+            return slope, leads[0] - diffs[0] / slope
+        nearest = int(np.argmin(np.abs(diffs)))
+        centre = leads[nearest] - diffs[nearest] / nominal
+    readings = ", ".join(f"{1e3 * diff:.1f} mV at {1e12 * lead:.0f} ps" for lead, diff in zip(leads, diffs))
+    raise SimulationError(f"no pair of detector probes straddles its zero with a linear slope ({readings})")
 
 
 # ------------------------------------------------------------------------------
@@ -182,7 +207,7 @@ vb b 0 {b_level}
 {FILTERS}
 .control
 set num_threads=1
-dc va {a_level - 0.006} {a_level + 0.006} 2e-6
+dc va {a_level - SWEEP} {a_level + SWEEP} {SWEEP_STEP}
 wrdata transfer.txt v(vctl)
 .endc
 .end
@@ -194,7 +219,9 @@ wrdata transfer.txt v(vctl)
     results = []
     for target in vctl_targets:
         if not outputs.min() < target < outputs.max():
-            raise SimulationError(f"the amplifier output never reaches {target:.3f} V")
+            raise SimulationError(
+                f"the amplifier output spans {outputs.min():.3f} to {outputs.max():.3f} V over "
+                f"{1e3 * SWEEP:.0f} mV on each side of VDD/16 and never reaches {target:.3f} V")
         a_dc = float(np.interp(target, outputs[order], inputs[order]))
         small = f"""amplifier small signal
 .include {header}
@@ -205,13 +232,18 @@ vb b 0 {b_level}
 {FILTERS}
 .control
 set num_threads=1
+op
+let placed = v(vctl)
+echo "placed = $&placed"
 ac dec 40 1k 10g
 wrdata ac.txt vr(vctl) vi(vctl)
-print v(vctl)[0]
 .endc
 .end
 """
-        run(small, folder, f"ac_{round(target * 1000)}")
+        log = run(small, folder, f"ac_{round(target * 1000)}")
+        placed = measures(log, ["placed"])["placed"]
+        if abs(placed - target) > PLACEMENT:
+            raise SimulationError(f"the amplifier sits at {placed:.3f} V, not at the range end {target:.3f} V")
         table = np.loadtxt(Path(folder) / "ac.txt")
         frequency = table[:, 0]
         response = table[:, 1] + 1j * table[:, 3]
@@ -239,19 +271,17 @@ def margin(frequency, response, detector_gain, line_gain):
 def main():
     header, netlist, folder = environment()
 
-    line = line_gain(header, folder)
+    line = line_gain(header, netlist, folder)
     print(f"line_gain_low_vctl_ps_per_mv = {line['line_gain_low'] * 1e9:.3f}")
     print(f"line_gain_high_vctl_ps_per_mv = {line['line_gain_high'] * 1e9:.3f}")
 
-    leads = [200e-12, TANK / 4, 350e-12]
-    diffs = [detector(header, folder, lead) for lead in leads]
-    slope = (diffs[2] - diffs[0]) / (leads[2] - leads[0])
-    zero = leads[1] - diffs[1] / slope
+    slope, zero = detector_gain(header, netlist, folder)
     print(f"pd_gain_mv_per_ps = {abs(slope) * 1e-9:.4f}")
     print(f"pd_zero_lead_ps = {zero * 1e12:.2f}")
 
     responses = amplifier(header, netlist, folder, [line["vctl_low"], line["vctl_high"]])
     worst = None
+    slowest = None
     for (frequency, response), name, gain in zip(
             responses, ("low_vctl", "high_vctl"), (line["line_gain_low"], line["line_gain_high"])):
         phase_margin, crossing = margin(frequency, response, abs(slope), gain)
@@ -259,7 +289,9 @@ def main():
         print(f"crossover_{name}_mhz = {crossing * 1e-6:.3f}")
         print(f"time_constant_{name}_ns = {1e9 / (2 * math.pi * crossing):.2f}")
         worst = phase_margin if worst is None else min(worst, phase_margin)
+        slowest = crossing if slowest is None else min(slowest, crossing)
     print(f"phase_margin_deg = {worst:.2f}")
+    print(f"time_constant_ns = {1e9 / (2 * math.pi * slowest):.2f}")
 
 
 if __name__ == "__main__":

@@ -231,7 +231,11 @@ def report(t, wave, devices, gate, vdd):
     print(f"efficiency_pct = {100 * in_band / (ones_stop - ones_start) / power:.4f}")
 
     # Lead of the switch gate against the tank current's rising zero crossing
-    rises = records.zero_crossings(t, wave["tank_current"], "rising")
+    # The clipper puts a dip near zero into each positive half wave of the
+    # current, so the crossing needs hysteresis: 60 % of the amplitude.
+    current = wave["tank_current"][t > locks[0]]
+    amplitude = np.percentile(np.abs(current), 95)
+    rises = records.zero_crossings(t, wave["tank_current"], "rising", 0.0, hysteresis=0.6 * amplitude)
     leads = timing.switch_lead(t, wave[gate], rises[rises > locks[0]], vdd / 2)
     error = timing.phase_error(leads.leads)
     print(f"lead_ps = {np.median(leads.leads) * 1e12:.1f}")

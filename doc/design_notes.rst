@@ -274,3 +274,30 @@ None locked, so its changes are held back and the committed DLL is still the fir
 - With the P path's 14 fF trim capacitor removed, the error crossed zero at about 100 ns but VCTL kept
   falling and the switch edge slipped a whole tank period, which points at the detector's dead zone near
   L = 0.
+
+4.6 Coarse step followed the gates' speed
+-----------------------------------------
+
+The coarse step was a chain of gates, so it ran 189 ps long at slow and 99 ps short at fast (delay_line
+bench, schematic). Sensing a ramp with a plain inverter, with or without a kick, kept the same slow to fast
+ratio, because every sense stage still followed the gates; a rising ramp from a PMOS mirror lost its
+source's headroom near the trip. The step is now a 40 uA discharge of a 3 x 3 um cap_cmim from VDD,
+sensed by a 1 um NMOS against a 40 uA PMOS load: the ramp ends at the sensing device's own gate voltage,
+so it shortens at slow and stretches at fast and offsets the two inverters behind it. The error is -21.0,
+-12.4 and +19.6 ps at typical, slow and fast (delay_line bench, schematic), against +-60 ps. The fine range
+below the preset is still short: 368 ps at typical and 298 ps at fast against about 510.
+
+4.7 Loop bench at slow and fast
+-------------------------------
+
+The loop bench swept the error amplifier's input by only +-6 mV, but the amplifier's DC gain is about 60,
+so it could not place VCTL at the fine range's ends at slow and fast; it read the complex AC value of
+VCTL as its operating point. The sweep is now +-60 mV and the bench fails, naming the span reached, when
+VCTL is not within 20 mV of each end. Its fixed detector probes straddled the wrap at fast, where the
+detector's zero had moved to 375 ps; the probes now follow the zero. With the loop gain spreading about
+3.5 times over corners and range ends, an integrator alone could not give 45 degrees at fast and a 60 ns
+time constant at slow: a 0.5 x 40 um rppd in series with the compensation capacitor puts a zero near
+4 MHz, and the output mirror is 64/1 um so that it stays saturated at the slow top end. Margin is 58.3
+degrees at typical and 54.3 at fast at the low-VCTL end (loop bench, schematic); at slow the old
+detector has no zero within reach (section 4.4), so the bench prints none. The amplifier's offset is
+1.15 mV (1 sigma, 20 fixed-seed samples at typical) against 1 mV.

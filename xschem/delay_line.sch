@@ -59,37 +59,75 @@ C {lab_pin.sym} 880 640 0 0 {name=l36 lab=ck1}
 C {lab_pin.sym} 920 670 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 920 640 0 0 {name=l38 lab=VSS}
 T {Coarse step} -40 850 0 0 0.35 0.35 {}
+T {The ramp ends where MSE turns off, so it shortens at slow and stretches at fast. That offsets the sense and output inverters, which follow the gates.} 1800 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MSP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 930 0 0 {name=l39 lab=VDD}
-C {lab_pin.sym} -20 960 0 0 {name=l40 lab=ck2}
-C {lab_pin.sym} 20 990 0 0 {name=l41 lab=st1}
-C {lab_pin.sym} 20 960 0 0 {name=l42 lab=VDD}
-T {only the falling edge is starved} 40 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 960 0 0 {name=MSN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 930 0 0 {name=l43 lab=st1}
-C {lab_pin.sym} 280 960 0 0 {name=l44 lab=ck2}
-C {lab_pin.sym} 320 990 0 0 {name=l45 lab=sn1}
-C {lab_pin.sym} 320 960 0 0 {name=l46 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=MSN1 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 930 0 0 {name=l47 lab=sn1}
-C {lab_pin.sym} 580 960 0 0 {name=l48 lab=bn}
-C {lab_pin.sym} 620 990 0 0 {name=l49 lab=VSS}
-C {lab_pin.sym} 620 960 0 0 {name=l50 lab=VSS}
-T {40 uA discharge} 640 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 960 0 0 {name=CST model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 930 0 0 {name=l51 lab=st1}
-C {lab_pin.sym} 900 990 0 0 {name=l52 lab=VSS}
-T {38 fF: step of T/2 at typical} 940 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 960 0 0 {name=MRP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 930 0 0 {name=l53 lab=VDD}
-C {lab_pin.sym} 1180 960 0 0 {name=l54 lab=st1}
-C {lab_pin.sym} 1220 990 0 0 {name=l55 lab=st2}
-C {lab_pin.sym} 1220 960 0 0 {name=l56 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 960 0 0 {name=MRN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 930 0 0 {name=l57 lab=st2}
-C {lab_pin.sym} 1480 960 0 0 {name=l58 lab=st1}
-C {lab_pin.sym} 1520 990 0 0 {name=l59 lab=VSS}
-C {lab_pin.sym} 1520 960 0 0 {name=l60 lab=VSS}
+C {lab_pin.sym} 20 930 0 0 {name=lc0 lab=VDD}
+C {lab_pin.sym} -20 960 0 0 {name=lc1 lab=ck2}
+C {lab_pin.sym} 20 990 0 0 {name=lc2 lab=st1}
+C {lab_pin.sym} 20 960 0 0 {name=lc3 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 960 0 0 {name=MSN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 930 0 0 {name=lc4 lab=st1}
+C {lab_pin.sym} 280 960 0 0 {name=lc5 lab=ck2}
+C {lab_pin.sym} 320 990 0 0 {name=lc6 lab=sn1}
+C {lab_pin.sym} 320 960 0 0 {name=lc7 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=MSN1 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 930 0 0 {name=lc8 lab=sn1}
+C {lab_pin.sym} 580 960 0 0 {name=lc9 lab=bn}
+C {lab_pin.sym} 620 990 0 0 {name=lc10 lab=VSS}
+C {lab_pin.sym} 620 960 0 0 {name=lc11 lab=VSS}
+T {40 uA ramp, four copies of MNB} 640 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 960 0 0 {name=CST model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 930 0 0 {name=lc12 lab=st1}
+C {lab_pin.sym} 900 990 0 0 {name=lc13 lab=VSS}
+T {14 fF: step of T/2 at typical} 940 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 960 0 0 {name=MSE l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 930 0 0 {name=lc14 lab=s1}
+C {lab_pin.sym} 1180 960 0 0 {name=lc15 lab=st1}
+C {lab_pin.sym} 1220 990 0 0 {name=lc16 lab=VSS}
+C {lab_pin.sym} 1220 960 0 0 {name=lc17 lab=VSS}
+T {trips at its own VGS for 40 uA} 1240 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 960 0 0 {name=MLD l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 930 0 0 {name=lc18 lab=VDD}
+C {lab_pin.sym} 1480 960 0 0 {name=lc19 lab=IREF}
+C {lab_pin.sym} 1520 990 0 0 {name=lc20 lab=s1}
+C {lab_pin.sym} 1520 960 0 0 {name=lc21 lab=VDD}
+T {40 uA load, four copies of MPB} 1540 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 960 0 0 {name=MPU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 930 0 0 {name=lc22 lab=VDD}
+C {lab_pin.sym} 1780 960 0 0 {name=lc23 lab=s2}
+C {lab_pin.sym} 1820 990 0 0 {name=lc24 lab=s1}
+C {lab_pin.sym} 1820 960 0 0 {name=lc25 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 960 0 0 {name=MKN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 930 0 0 {name=lc26 lab=st1}
+C {lab_pin.sym} 2080 960 0 0 {name=lc27 lab=s1}
+C {lab_pin.sym} 2120 990 0 0 {name=lc28 lab=kn}
+C {lab_pin.sym} 2120 960 0 0 {name=lc29 lab=VSS}
+T {kick, makes the trip regenerative} 2140 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 960 0 0 {name=MKS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 930 0 0 {name=lc30 lab=kn}
+C {lab_pin.sym} 2380 960 0 0 {name=lc31 lab=ck2}
+C {lab_pin.sym} 2420 990 0 0 {name=lc32 lab=VSS}
+C {lab_pin.sym} 2420 960 0 0 {name=lc33 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 960 0 0 {name=M2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 930 0 0 {name=lc34 lab=VDD}
+C {lab_pin.sym} 2680 960 0 0 {name=lc35 lab=s1}
+C {lab_pin.sym} 2720 990 0 0 {name=lc36 lab=s2}
+C {lab_pin.sym} 2720 960 0 0 {name=lc37 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 960 0 0 {name=M2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 930 0 0 {name=lc38 lab=s2}
+C {lab_pin.sym} 2980 960 0 0 {name=lc39 lab=s1}
+C {lab_pin.sym} 3020 990 0 0 {name=lc40 lab=VSS}
+C {lab_pin.sym} 3020 960 0 0 {name=lc41 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 960 0 0 {name=M3P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 930 0 0 {name=lc42 lab=VDD}
+C {lab_pin.sym} 3280 960 0 0 {name=lc43 lab=s2}
+C {lab_pin.sym} 3320 990 0 0 {name=lc44 lab=st2}
+C {lab_pin.sym} 3320 960 0 0 {name=lc45 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 960 0 0 {name=M3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 930 0 0 {name=lc46 lab=st2}
+C {lab_pin.sym} 3580 960 0 0 {name=lc47 lab=s2}
+C {lab_pin.sym} 3620 990 0 0 {name=lc48 lab=VSS}
+C {lab_pin.sym} 3620 960 0 0 {name=lc49 lab=VSS}
 T {Coarse select} -40 1170 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1280 0 0 {name=MIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 0 {name=l61 lab=VDD}

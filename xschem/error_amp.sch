@@ -84,21 +84,28 @@ C {lab_pin.sym} 320 930 0 0 {name=l51 lab=n3}
 C {lab_pin.sym} 280 960 0 0 {name=l52 lab=n1}
 C {lab_pin.sym} 320 990 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 320 960 0 0 {name=l54 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 960 0 0 {name=M8 l=4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 960 0 0 {name=M8 l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 930 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} 580 960 0 0 {name=l56 lab=n3}
 C {lab_pin.sym} 620 990 0 0 {name=l57 lab=n3}
 C {lab_pin.sym} 620 960 0 0 {name=l58 lab=VDD}
-T {wide: VCTL reaches 0.95 V at 1.08 V} 640 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 960 0 0 {name=M9 l=4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L of 64: M9 stays saturated with VCTL at 0.96 V and VDD at 1.08 V} 640 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 960 0 0 {name=M9 l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 930 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 880 960 0 0 {name=l60 lab=n3}
 C {lab_pin.sym} 920 990 0 0 {name=l61 lab=VCTL}
 C {lab_pin.sym} 920 960 0 0 {name=l62 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1200 960 0 0 {name=CC model=cap_cmim w=41.6u l=41.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 930 0 0 {name=l63 lab=VCTL}
+C {sg13g2_pr/cap_cmim.sym} 1200 960 0 0 {name=CC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 930 0 0 {name=l63 lab=cz}
 C {lab_pin.sym} 1200 990 0 0 {name=l64 lab=VSS}
-T {2.6 pF integrates: VCTL is the whole state, so the preset leaves no kick} 1240 1000 0 0 0.2 0.2 {}
+T {zero near 4 MHz keeps the margin over a 3.5 times loop-gain spread} 1240 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 960 0 0 {name=RZ w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 930 0 0 {name=l65 lab=VCTL}
+C {lab_pin.sym} 1500 990 0 0 {name=l66 lab=cz}
+T {VCTL steps by the output current times RZ at release} 1540 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 960 0 0 {name=C2 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 930 0 0 {name=l67 lab=VCTL}
+C {lab_pin.sym} 1800 990 0 0 {name=l68 lab=VSS}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -380 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -360 0 0 {name=p3 lab=EN}
