@@ -1,75 +1,168 @@
-DLL lock from enable against a stand-in tank reference
+DLL lock from enable against the real tank current
 * ------------------------------------------------------------------------------
 * dll.sp : DLL lock time and static phase from enable
 * ------------------------------------------------------------------------------
-* The preamp, PA, series tank and clipper do not netlist yet. DRIVE is the
-* 915 MHz tone through 50 ohm into 0.5 pF of PA gate, and the tank current is
-* taken to cross zero rising tank_delay after DRIVE falls through its bias.
 
 .include $ROOT/spice/dll.spice
 
+.option method=gear reltol=1e-3
+
+* ------------------------------------------------------------------------------
+* Parameters
+* ------------------------------------------------------------------------------
 .param tank_phase_deg = 0
 .param start_ns       = 0
 .param ramp           = 0
 .param tone_stop      = 0
-.param stop_ns        = {ramp > 0.5 ? 2400 : (tone_stop > 0.5 ? 900 : 600)}
+.param retry          = 0
+.param plain_ns       = {retry > 0.5 ? 1000 : 600}
+.param stop_ns        = {ramp > 0.5 ? 1550 : (tone_stop > 0.5 ? 1000 : plain_ns)}
 
-* Timing
-.param t_bit      = 4.3716n
-.param t_en       = 5n
-.param tank_delay = 210p
-.param t_event    = 450n
-.param drive_bias = 0.45
-.param drive_amp  = 0.3
+.param pi      = 3.14159265
+.param f0      = 915e6
+.param t_bit   = 4.3716n
+.param t_en    = 5n
+.param t_event = 450n
+.param tone_gap = 50n
+.param l_pa    = 150n
+.param l_t     = 68n
+.param l_hp    = 2n
 
-* Supply, enable and bias
+* ------------------------------------------------------------------------------
+* Supply, enable and bias currents
+* ------------------------------------------------------------------------------
 .param v_start = {ramp > 0.5 ? 1.32 : vdd}
 .param v_low   = {ramp > 0.5 ? 1.08 : vdd}
 vdd  vdd 0 pwl(0 {v_start} {t_event} {v_start} {t_event + 500n} {v_low} {t_event + 1u} {v_start})
 ven  en_src 0 pwl(0 0 {t_en} 0 {t_en + 100p} {vdd})
 ren  en_src en 50
-idly idly 0 pwl(0 0 {t_en} 0 {t_en + 1n} 10u)
-ipd  ipd 0 pwl(0 0 {t_en} 0 {t_en + 1n} 10u)
-xpdly idly 0 cap_cmim w=25.8u l=25.8u
-xppd  ipd 0 cap_cmim w=25.8u l=25.8u
 
-* Bit clock and data, 1010 so that every bit moves the switch
+idly idly 0 pwl(0 0 {t_en} 0 {t_en + 1n} 10u)
+ipd  ipd  0 pwl(0 0 {t_en} 0 {t_en + 1n} 10u)
+xpdly idly 0 cap_cmim w=25.8u l=25.8u
+xppd  ipd  0 cap_cmim w=25.8u l=25.8u
+ipa  iref_pa 0 10u
+cpa  iref_pa 0 1p
+ivh  iref_h  0 10u
+cvh  iref_h  0 1p
+ivl  iref_l  0 10u
+cvl  iref_l  0 1p
+ivs  iref_s  0 10u
+cvs  iref_s  0 1p
+
+* ------------------------------------------------------------------------------
+* Tone, bit clock and data
+* ------------------------------------------------------------------------------
+* The tone's phase is taken against BIT_CLK. tone_stop removes it for tone_gap
+* from t_event, about 100 ns after LOCK at typical.
+.param tone_off = {tone_stop > 0.5 ? t_event : 1}
+vrfon rfon 0 pwl(0 0 {start_ns * 1n + 1p} 0 {start_ns * 1n + 1n} 1 {tone_off} 1 {tone_off + 1n} 0
++ {tone_off + tone_gap} 0 {tone_off + tone_gap + 1n} 1)
+brf  rfs 0 v = 0.4 * sin(2 * pi * f0 * time + {tank_phase_deg} * pi / 180) * v(rfon)
+rrf  rfs rf_in 50
+crf  rf_in 0 100f
+
+* 1010 so that every bit moves the switch
 vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p {t_bit / 2 - 100p} {t_bit})
 rclk clk_src clk 50
 vdat dat_src 0 pulse(0 {vdd} 1.15n 100p 100p {t_bit - 100p} {2 * t_bit})
 rdat dat_src data 50
 
-* Tone into the PA gate load
-.param tone_off = {tone_stop > 0.5 ? t_event : 1}
-btone tone_src 0 v = drive_bias + drive_amp * sin(2 * pi * 915e6 * time + {tank_phase_deg} * pi / 180)
-+ * (time > {start_ns} * 1n) * (1 - (time > tone_off) * (time < tone_off + 300n))
-rtone tone_src drive 50
-xgate drive 0 cap_cmim w=18.2u l=18.2u
+* ------------------------------------------------------------------------------
+* Pulse path
+* ------------------------------------------------------------------------------
+xpre vdd 0 en rf_in drive preamp
+xpa  vdd 0 en iref_pa drive tank pa
 
+* load coil, Q of 15 at f0
+lpa   vdd   tank1 {l_pa}
+rpa   tank1 tank  {2 * pi * f0 * l_pa / 15}
+ctank tank  0     100f
+
+* series tank, Q of 50 at f0, sensed by vit
+vit   tank st1  0
+lt    st1  st2  {l_t}
+rt    st2  st3  {2 * pi * f0 * l_t / 50}
+ct    st3  clip {1 / ((2 * pi * f0)**2 * l_t)}
+cclip clip 0    100f
+
+* SW wire and clipper
+xswire sw 0 cap_cmim w=4u l=4u
+xclip vdd 0 en sw clip ant vref_h vref_l vref_s rep_h rep_l 0 clipper
+
+* shunt coil, Q of 15 at 4 GHz, antenna and pad
+lhp  ant hp1 {l_hp}
+rhp  hp1 0   {2 * pi * 4e9 * l_hp / 15}
+rant ant 0   50
+cant ant 0   100f
+
+* references, DAC taps at codes 224 and 224
+vth  th_src 0 {vdd * 0.751}
+rth  th_src tap_h 20k
+vtl  tl_src 0 {vdd * 0.451}
+rtl  tl_src tap_l 20k
+xvh  vdd 0 en iref_h tap_h vref_h rep_h hi_h lo_h vref_high
+xvl  vdd 0 en iref_l tap_l vref_l rep_l hi_l lo_l vref_low
+xvs  vdd 0 en iref_s lo_l vref_s vref_s vref_switch
+
+* ------------------------------------------------------------------------------
 * DLL
+* ------------------------------------------------------------------------------
 xdll vdd 0 en idly ipd clk drive data sw lock dll
 
-* Switch gate stand-in: the SW wire, the clipper's slew-limited driver and
-* its OOK switch, as the replica in data_path models them
-xswire sw 0 cap_cmim w=4u l=4u
-xgp1 g1 sw vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xgn1 g1 sw 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xgp3 gp 0 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=1
-xgp2 gate g1 gp vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1
-xgn2 gate g1 gn 0 sg13_lv_nmos w=3u l=0.13u ng=2 m=1
-xgn3 gn vdd 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xsw clip gate 0 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-rclip clip 0 50
-xpad clip 0 cap_cmim w=8.1u l=8.1u
-
-.option method=gear reltol=1e-4
-.csparam stop_ns = {stop_ns}
+.csparam stop_ns    = {stop_ns}
+.csparam half       = {vdd / 2}
+.csparam early_stop = {ramp < 0.5 && tone_stop < 0.5 ? 1 : 0}
 
 .control
 set num_threads=1
 set wr_singlescale
+save i(vit) v(xclip.gate) v(lock) v(xdll.vctl) v(xdll.coarse) v(xdll.preset)
 let t_stop = stop_ns * 1e-9
+
+let t_bit  = 4.3716e-9
+let change = 1
+let settled = 0
+
+* A plain run stops at LOCK, then runs on 20 bit clocks at a time until the
+* phase has moved by less than 2 ps over the last 20, within stop_ns: VCTL's
+* mean over those 20 bit clocks within 1 mV of the 20 before, at the fine
+* section's highest gain of 2 ps/mV (delay_line bench, typical).
+if early_stop > 0.5
+  stop when v(lock) > $&half
+end
 tran 5p $&t_stop 0 20p
-wrdata dll.txt v(drive) v(gate) v(lock) v(xdll.vctl) v(xdll.x) v(xdll.preset) v(xdll.coarse)
+let t_now = time[length(time) - 1]
+let k = 0
+while k < 10
+  if t_now > t_stop - 1e-12
+    break
+  end
+  let t_from = t_now - 20 * t_bit
+  meas tran vctl_mean avg v(xdll.vctl) from=$&t_from to=$&t_now
+  if k > 0
+    let change = abs(vctl_mean - vctl_prev) * 2e-9
+    if change < 2e-12
+      let settled = 1
+      break
+    end
+  end
+  let vctl_prev = vctl_mean
+  let t_next = t_now + 20 * t_bit
+  if t_next > t_stop
+    let t_next = t_stop
+  end
+  delete all
+  stop when time > $&t_next
+  resume
+  let t_now = time[length(time) - 1]
+  let k = k + 1
+end
+if early_stop > 0.5
+  let change_ps = change * 1e12
+  echo "settle_change_ps = $&change_ps"
+  echo "settled = $&settled"
+end
+wrdata dll.txt i(vit) v(xclip.gate) v(lock) v(xdll.vctl) v(xdll.coarse) v(xdll.preset)
 .endc
 .end

@@ -1,6 +1,10 @@
 # ------------------------------------------------------------------------------
 # dll_post.py : lock time and static phase from the dll bench
 # ------------------------------------------------------------------------------
+# The phase is the switch gate's crossing of VDD/2 against the next rising zero
+# crossing of the series tank's current, never against P. A run that does not
+# settle prints the figures it has and no lock_ns, so its lock time row fails
+# as not measured.
 import os
 import re
 import sys
@@ -13,9 +17,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wetpulse.records import load_wrdata, zero_crossings  # noqa: E402
 from wetpulse.timing import lock_time, phase_error, switch_lead  # noqa: E402
 
-COLUMNS = 7
+COLUMNS = 6
 BIT = 4.3716e-9
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+# The clipper puts a dip near zero into each positive half wave of the tank
+# current, so a rising crossing needs 60 % of the amplitude as hysteresis.
+HYSTERESIS = 0.6
 
 
 def deck_parameters(deck):
@@ -25,7 +33,7 @@ def deck_parameters(deck):
                                   deck.read_text()):
         scale = SUFFIX.get(value[-1], 1.0)
         found[name.lower()] = float(value.rstrip("fpnum")) * scale
-    for name in ("t_en", "tank_delay", "drive_bias", "vdd"):
+    for name in ("t_en", "t_event", "vdd", "ramp"):
         if name not in found:
             raise ValueError(f"{deck} sets no plain .param {name}")
     return found
@@ -34,23 +42,27 @@ def deck_parameters(deck):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     params = deck_parameters(folder / "run.sp")
-    t, (drive, gate, lock, *_) = load_wrdata(folder / "dll.txt", COLUMNS, single_scale=True)
+    t, (tank, gate, lock, vctl, coarse, preset) = load_wrdata(folder / "dll.txt", COLUMNS, single_scale=True)
     half = params["vdd"] / 2
 
-    # Tank current reference and switch leads
-    reference = zero_crossings(t, drive, "falling", params["drive_bias"], hysteresis=0.02)
-    reference = reference + params["tank_delay"]
+    # Tank current reference and switch leads, both edges of the switch
+    amplitude = np.percentile(np.abs(tank), 95)
+    reference = zero_crossings(t, tank, "rising", 0.0, hysteresis=HYSTERESIS * amplitude)
     leads = switch_lead(t, gate, reference, half)
     errors = phase_error(leads.leads)
 
-    # Static phase over the last 20 bit clocks
+    # Static phase over the last 20 bit clocks, and its change over the 10 before
     last = leads.times > t[-1] - 20 * BIT
     middle = (leads.times > t[-1] - 20 * BIT) & (leads.times <= t[-1] - 10 * BIT)
     final = leads.times > t[-1] - 10 * BIT
     if last.sum() < 10:
         raise ValueError("fewer than 10 switch edges in the last 20 bit clocks")
     print(f"phase_error_ps = {errors[last].mean() * 1e12:.2f}")
+    print(f"phase_spread_ps = {np.ptp(errors[last]) * 1e12:.2f}")
     print(f"phase_change_ps = {abs(errors[final].mean() - errors[middle].mean()) * 1e12:.2f}")
+    print(f"vctl_end_v = {vctl[-1]:.4f}")
+    print(f"coarse_end = {int(coarse[-1] > half)}")
+    print(f"releases = {zero_crossings(t, preset, 'falling', half).size}")
 
     # LOCK
     locked = lock[-1] > half
@@ -59,15 +71,25 @@ def main():
     falls = zero_crossings(t, lock, "falling", half)
     if rises.size:
         print(f"lock_flag_ns = {(rises[0] - params['t_en']) * 1e9:.2f}")
-        after = np.flatnonzero(leads.times > rises[-1])
-        if after.size >= 2:
-            print(f"phase_at_lock_ps = {errors[after[:2]].mean() * 1e12:.2f}")
     if falls.size:
         print(f"lock_fall_ns = {(falls[-1] - params['t_en']) * 1e9:.2f}")
-    print(f"phase_end_ps = {errors[final].mean() * 1e12:.2f}")
 
-    settled = lock_time(leads.times, errors, 40e-12, t_enable=params["t_en"])
-    print(f"lock_ns = {settled * 1e9:.2f}")
+    # Supply ramp: the worst error of the edges during and after the ramp at
+    # which LOCK is high; LOCK may fall instead, but must be high at the end.
+    if params["ramp"] > 0.5:
+        during = leads.times > params["t_event"]
+        high = np.interp(leads.times, t, lock) > half
+        flagged = during & high
+        if not flagged.any():
+            raise ValueError("LOCK is low at every switch edge of the ramp")
+        print(f"ramp_locked_error_ps = {np.abs(errors[flagged]).max() * 1e12:.2f}")
+
+    try:
+        settled = lock_time(leads.times, errors, 40e-12, t_enable=params["t_en"])
+    except ValueError as error:
+        print(f"dll_post: no lock time: {error}")
+    else:
+        print(f"lock_ns = {settled * 1e9:.2f}")
 
 
 if __name__ == "__main__":

@@ -301,3 +301,50 @@ time constant at slow: a 0.5 x 40 um rppd in series with the compensation capaci
 degrees at typical and 54.3 at fast at the low-VCTL end (loop bench, schematic); at slow the old
 detector has no zero within reach (section 4.4), so the bench prints none. The amplifier's offset is
 1.15 mV (1 sigma, 20 fixed-seed samples at typical) against 1 mV.
+
+4.8 Third attempt: lock at typical with the real phase reference
+----------------------------------------------------------------
+
+The dll bench now holds the real preamp, PA, series tank, clipper and reference drivers. Scratch runs of
+it at typical (schematic) found four causes, each mended in phase_detector:
+
+- P was three gates and a 14 fF trim behind the digitizer's input and rose 180 ps after the tank current.
+  P is now the self-biased inverter's own output, 74 ps behind the current in steady state.
+- The quarter-period sampler read P about 260 ps after X, since its clock comes through the pulse
+  flip-flops. It is now clocked by that flip-flop's output directly and reads !P through five gates, which
+  leaves tau_d at 129 ps (measured from the X edge to the sampler's clock, less !P's delay to the
+  sampler, dll bench, typical).
+- The P flip-flop is armed by the X flip-flop's output, which settles about 190 ps after X; a P edge that
+  came sooner was missed and A ran a whole period longer. Overshoot near L = 0 then drove the loop
+  through the wrap and to the end of its range (VCTL at 0.03 V in the run). P now reaches its
+  flip-flops, and X the A gate, through equal chains of four L = 0.25 um inverters (about 250 ps), so
+  the race lies near L = -50 ps and both sides of it push the loop toward T/4.
+- B ran from P's rise to its fall, so P's 45% duty cycle and the two edges' unequal paths set B to 452
+  ps against 547. B now runs from one P rise to the next through the same flip-flop pair and clock,
+  with a 3 : 1 divider (weight 1/4), so the lock point no longer depends on the duty cycle.
+
+The remaining offset, P behind the tank current, is taken out by delaying X into the detector by two
+gates and trimming A's end with 3.6 fF: the mean switch-edge error is -0.2, -8.5, -1.8 and -9.2 ps at
+tank phases 0, 90, 180 and 270, LOCK rises at 342 to 347 ns and the run meets the stop rule at 430 to 434
+ns (dll bench, schematic, typical). With 7 fF the mean was -27 to -35 ps, with none +27 to +40 ps.
+
+4.9 Switch edges apart by polarity
+----------------------------------
+
+The switch gate rises 66 ps after X and falls 63 ps before it (dll bench, typical), so single switch
+edges sit 56 to 65 ps either side of the mean, and the lock time, which asks every edge to stay within
+40 ps of T/4, is never reached. The detector averages both polarities of X, so the mean stays at T/4.
+The dummy switch in data_path has its source at VSS, while the OOK switch's source sits on VREF_S (0.12
+V) and its drain swings with the tank current. Moving the dummy's source to a 0.12 V node (divider and 1.3
+pF) shifted the mean by -11 ps and left the spread at -67 to +45 ps, so that change was not taken. The
+cause still to be found is the real gate's Miller charge against the replica's.
+
+4.10 Fine range below the preset
+--------------------------------
+
+A thick-oxide device beside the fine section's control NMOS and two more starved stages gave at least 510
+ps on each side of the preset at every corner (fine_down 716, 1032 and 578 ps at typical, slow and fast,
+gain spread at most 2.2, delay_line bench, schematic). It also lengthens the delay at the preset from
+1575 to 2120 ps at typical and to about 4.2 ns at slow with the coarse step in, close to a bit period,
+and raises the highest gain to 3.9 ps/mV; the dll, loop and top benches were not run on it, so it is held
+back.

@@ -31,8 +31,9 @@ plan now contains and the test or run that covers it. A finding whose run does n
        moves the lock point to about 80 ps of lead.
      - high
      - Both ends of A pass through identical flip-flop and gate paths.
-     - Loop bench: the open-loop detector's zero (pd_zero_lead_ps, 272.9 ps at typical); dll bench
-       row dll_phase.
+     - Loop bench: the open-loop detector's zero (pd_zero_lead_ps); dll bench row dll_phase (mean
+       switch-edge error -0.2 to -9.2 ps at four tank phases at typical, scratch runs before CI). The
+       pulse flip-flops also raced the P edge near L = 0 (CH2).
    * - DR3
      - The tank node's crossing moves by about 126 ps with the data, and with DATA low at enable the
        digitizer may never see the release edges.
@@ -73,12 +74,13 @@ plan now contains and the test or run that covers it. A finding whose run does n
      - A lead reading needs a P edge since the previous X edge; two bit clocks without P clear LOCK and
        repeat the release.
      - dll_control bench (``make rtl``), cases "two clocks without P clear lock" and "no lock without
-       P". The dll run with the tone stopped is open.
+       P"; dll run with the tone stopped 50 ns, about 100 ns after LOCK (row dll_tone_restored of the
+       project's configuration).
    * - DR9
      - Binary-tree DACs and a large top level would take 32 to 40 minutes a corner.
      - high
      - Device ceilings per leaf, 4 + 4 bit DACs, sequencing in SystemVerilog.
-     - Device counts of every leaf and of the top netlist in the README (543 MOS at the top); each
+     - Device counts of every leaf and of the top netlist in the README (573 MOS at the top); each
        bench's run time in the CI log.
    * - DR10
      - The first start-up schedule left 235 ps of error at 250 ns.
@@ -94,8 +96,9 @@ plan now contains and the test or run that covers it. A finding whose run does n
      - A coarse step 19% long at slow leaves L near T, where the fine range ends still lagging.
      - high
      - The sampler reads P a delay tau_d after X, larger than the step error plus its aperture.
-     - Delay-line bench (row coarse_step_error of the project's configuration: +189 ps at slow and
-       -99 ps at fast, open). The dll runs at four tank phases at slow and fast are open.
+     - Delay-line bench (row coarse_step_error of the project's configuration: -21, -12 and +20 ps at
+       typical, slow and fast after the ramp-based step); dll runs at four tank phases at slow and fast
+       (rows dll_lock_extremes and dll_phase_extremes).
    * - DR13
      - Equal high and low times give only odd harmonics, so the band fraction was about 0.22.
      - high
@@ -108,7 +111,8 @@ plan now contains and the test or run that covers it. A finding whose run does n
      - The fine range covers the drift; VCTL at an end clears LOCK, and 64 readings there repeat the
        release.
      - dll_control bench (``make rtl``), cases "range end clears lock" and "retry after 64 end
-       readings". The dll run with the supply ramp is open.
+       readings"; dll run with the supply ramped from 1.32 to 1.08 V and back over 1 us after LOCK
+       (rows dll_ramp_tracking and dll_ramp_lock of the project's configuration).
    * - DR15
      - EN falling during calibration lets the search finish against a stopped detector and keeps wrong
        codes until reset.
@@ -122,7 +126,8 @@ plan now contains and the test or run that covers it. A finding whose run does n
      - LOCK after 64 lead readings; the dll bench runs until the phase moves by less than 2 ps over 20
        bit clocks.
      - dll_control bench (``make rtl``), cases "no lock after 63 lead readings" and "lock after 64 lead
-       readings"; the dll bench prints the phase at LOCK and at its end.
+       readings"; the dll bench stops when VCTL's mean over 20 bit clocks has moved by less than 2 ps of
+       delay, within 600 ns, and prints the phase over the last 20 bit clocks.
    * - DR17
      - Soft clamps need 1.2 V at 1 mA per stack, so the planned window cannot be reached and the switch
        closes on a 0.3 V step.
@@ -148,7 +153,9 @@ plan now contains and the test or run that covers it. A finding whose run does n
      - high
      - Each repeated release takes the opposite coarse choice.
      - dll_control bench (``make rtl``), cases "retry flips the step out" and "tone back: retry flips
-       the step in". The dll run at slow from the worst start is open.
+       the step in"; dll run at slow from tank phase 40 degrees, where the first reading falls near
+       tau_d (row dll_worst_start of the project's configuration; the phase is estimated from a typical
+       and a short slow run, and the run prints how many releases it made).
    * - DR21
      - A gate delay standing for a phase angle moved the lock point 72 ps outside T/4.
      - high
@@ -176,25 +183,28 @@ the findings above, so it is covered where that finding is.
      - Status
    * - A coarse step error leaves the loop stuck on the lagging side
      - DR12, DR20
-     - Logic part closed (opposite choice at each repeated release); circuit runs not built yet.
+     - Logic part closed (opposite choice at each repeated release); coarse step within 25 ps of T/2 at
+       every corner; dll runs at slow from the worst start and at four phases at slow and fast in CI.
    * - No fourth harmonic, L network too damped
      - DR13, DR17, DR18
      - Open until the pulse bench records the band fraction attempts.
    * - A supply sag after lock runs the fine delay out of range
      - DR14
-     - Logic part closed (range end clears LOCK and retries); the supply ramp run is not built yet.
+     - Logic part closed (range end clears LOCK and retries); the supply ramp run is in the project's
+       configuration.
    * - EN dropped during calibration leaves wrong codes
      - DR15
      - Not built: the calibration logic is an open item.
    * - LOCK rises before the loop has settled
      - DR16
-     - Logic part closed (64 lead readings); the dll bench is not built yet.
+     - Logic part closed (64 lead readings); the dll bench runs to the 2 ps stop rule after LOCK.
 
 3. Changes after the reviews
 ============================
 
 The pulse bench showed that the plan's OOK switch alone cannot reach the specification's on/off ratio,
-so the clipper gained a part that the reviews did not see. Its case is kept here in the same form.
+so the clipper gained a part that the reviews did not see, and the dll bench with the real phase
+reference found a race in the phase detector. Their cases are kept here in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -215,3 +225,12 @@ so the clipper gained a part that the reviews did not see. Its case is kept here
        switch's gate falls. ANT rests at VSS through L_hp, so the shunt makes no step of its own.
      - Pulse bench rows pulse_on_off (26.7, 23.4 and 28.7 dB at typical, slow and fast) and
        pulse_lv_rating in the project's own configuration; the top bench row on_off.
+   * - CH2
+     - The P flip-flop is armed by the X flip-flop's output about 190 ps after X, so a P edge sooner than
+       that is missed and A runs a whole period long: the loop overshot through L = 0 and ran to the end
+       of its range (dll bench, typical, scratch runs of the third attempt at lock).
+     - high
+     - P reaches its flip-flops, and X the A gate, through equal 250 ps chains, which moves the race to
+       about L = -50 ps; B spans a whole P period with weight 1/4.
+     - dll bench rows dll_lock_time and dll_phase at four tank phases (LOCK at 342 to 347 ns in scratch
+       runs at typical); the loop bench's detector zero.

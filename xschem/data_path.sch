@@ -290,44 +290,71 @@ C {lab_pin.sym} 1200 1890 0 0 {name=l217 lab=rsw}
 C {lab_pin.sym} 1200 1950 0 0 {name=l218 lab=VSS}
 T {25 fF: the SW wire to the clipper} 1240 1960 0 0 0.2 0.2 {}
 T {Replica of the clipper gate driver} -40 2130 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2240 0 0 {name=MGP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2240 0 0 {name=MGP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2210 0 0 {name=l219 lab=VDD}
 C {lab_pin.sym} -20 2240 0 0 {name=l220 lab=rsw}
-C {lab_pin.sym} 20 2270 0 0 {name=l221 lab=g1}
+C {lab_pin.sym} 20 2270 0 0 {name=l221 lab=rswb}
 C {lab_pin.sym} 20 2240 0 0 {name=l222 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2240 0 0 {name=MGN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 2210 0 0 {name=l223 lab=g1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2240 0 0 {name=MGN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2210 0 0 {name=l223 lab=rswb}
 C {lab_pin.sym} 280 2240 0 0 {name=l224 lab=rsw}
 C {lab_pin.sym} 320 2270 0 0 {name=l225 lab=VSS}
 C {lab_pin.sym} 320 2240 0 0 {name=l226 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2240 0 0 {name=MGP3 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2240 0 0 {name=MGLP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2210 0 0 {name=l227 lab=VDD}
-C {lab_pin.sym} 580 2240 0 0 {name=l228 lab=VSS}
-C {lab_pin.sym} 620 2270 0 0 {name=l229 lab=gp}
+C {lab_pin.sym} 580 2240 0 0 {name=l228 lab=rsw}
+C {lab_pin.sym} 620 2270 0 0 {name=l229 lab=VDD}
 C {lab_pin.sym} 620 2240 0 0 {name=l230 lab=VDD}
-T {slew limit, 150 ps into the dummy} 640 2280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2240 0 0 {name=MGP2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 2210 0 0 {name=l231 lab=gp}
-C {lab_pin.sym} 880 2240 0 0 {name=l232 lab=g1}
-C {lab_pin.sym} 920 2270 0 0 {name=l233 lab=X}
-C {lab_pin.sym} 920 2240 0 0 {name=l234 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2240 0 0 {name=MGN2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2210 0 0 {name=l235 lab=X}
-C {lab_pin.sym} 1180 2240 0 0 {name=l236 lab=g1}
-C {lab_pin.sym} 1220 2270 0 0 {name=l237 lab=gn}
-C {lab_pin.sym} 1220 2240 0 0 {name=l238 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2240 0 0 {name=MGN3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 2210 0 0 {name=l239 lab=gn}
-C {lab_pin.sym} 1480 2240 0 0 {name=l240 lab=VDD}
-C {lab_pin.sym} 1520 2270 0 0 {name=l241 lab=VSS}
-C {lab_pin.sym} 1520 2240 0 0 {name=l242 lab=VSS}
-T {slew limit} 1540 2280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2240 0 0 {name=MGD l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 2210 0 0 {name=l243 lab=VSS}
-C {lab_pin.sym} 1780 2240 0 0 {name=l244 lab=X}
-C {lab_pin.sym} 1820 2270 0 0 {name=l245 lab=VSS}
+T {gate load of the shunt NOR} 640 2280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2240 0 0 {name=MGLN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2210 0 0 {name=l231 lab=VSS}
+C {lab_pin.sym} 880 2240 0 0 {name=l232 lab=rsw}
+C {lab_pin.sym} 920 2270 0 0 {name=l233 lab=VSS}
+C {lab_pin.sym} 920 2240 0 0 {name=l234 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2240 0 0 {name=MG11 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2210 0 0 {name=l235 lab=VDD}
+C {lab_pin.sym} 1180 2240 0 0 {name=l236 lab=rswb}
+C {lab_pin.sym} 1220 2270 0 0 {name=l237 lab=X}
+C {lab_pin.sym} 1220 2240 0 0 {name=l238 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2240 0 0 {name=MG12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2210 0 0 {name=l239 lab=VDD}
+C {lab_pin.sym} 1480 2240 0 0 {name=l240 lab=EN}
+C {lab_pin.sym} 1520 2270 0 0 {name=l241 lab=X}
+C {lab_pin.sym} 1520 2240 0 0 {name=l242 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2240 0 0 {name=MG13 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 2210 0 0 {name=l243 lab=X}
+C {lab_pin.sym} 1780 2240 0 0 {name=l244 lab=rswb}
+C {lab_pin.sym} 1820 2270 0 0 {name=l245 lab=gx}
 C {lab_pin.sym} 1820 2240 0 0 {name=l246 lab=VSS}
-T {dummy of the OOK switch} 1840 2280 0 0 0.2 0.2 {}
+T {slew limit as in the clipper} 1840 2280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2240 0 0 {name=MG14 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 2210 0 0 {name=l247 lab=gx}
+C {lab_pin.sym} 2080 2240 0 0 {name=l248 lab=EN}
+C {lab_pin.sym} 2120 2270 0 0 {name=l249 lab=VSS}
+C {lab_pin.sym} 2120 2240 0 0 {name=l250 lab=VSS}
+T {Dummy OOK switch and shunt driver load} -40 2450 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2560 0 0 {name=MGD l=0.13u w=90u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2530 0 0 {name=l251 lab=dswm}
+C {lab_pin.sym} -20 2560 0 0 {name=l252 lab=X}
+C {lab_pin.sym} 20 2590 0 0 {name=l253 lab=VSS}
+C {lab_pin.sym} 20 2560 0 0 {name=l254 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2560 0 0 {name=MGC l=0.13u w=90u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2530 0 0 {name=l255 lab=VSS}
+C {lab_pin.sym} 280 2560 0 0 {name=l256 lab=VDD}
+C {lab_pin.sym} 320 2590 0 0 {name=l257 lab=dswm}
+C {lab_pin.sym} 320 2560 0 0 {name=l258 lab=VSS}
+T {cascode, drain grounded for no current} 340 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2560 0 0 {name=MGSP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2530 0 0 {name=l259 lab=VDD}
+C {lab_pin.sym} 580 2560 0 0 {name=l260 lab=X}
+C {lab_pin.sym} 620 2590 0 0 {name=l261 lab=VDD}
+C {lab_pin.sym} 620 2560 0 0 {name=l262 lab=VDD}
+T {shunt driver gates} 640 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2560 0 0 {name=MGSN l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2530 0 0 {name=l263 lab=VSS}
+C {lab_pin.sym} 880 2560 0 0 {name=l264 lab=X}
+C {lab_pin.sym} 920 2590 0 0 {name=l265 lab=VSS}
+C {lab_pin.sym} 920 2560 0 0 {name=l266 lab=VSS}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -380 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -360 0 0 {name=p3 lab=EN}

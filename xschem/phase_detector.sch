@@ -5,22 +5,22 @@ V {}
 S {}
 E {}
 T {phase_detector.sch : tank phase detector, filters, sampler and preset} -300 -520 0 0 0.4 0.4 {}
-T {Digitizer} -40 -110 0 0 0.35 0.35 {}
+T {Digitizer: P is the self-biased inverter's own output, one gate after DRIVE} -40 -110 0 0 0.35 0.35 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CAC model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=DRIVE}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=dg}
 T {16 fF tap keeps the PA gate load low} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 0 0 0 {name=RFB w=0.5u l=60u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=d1}
+C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=P}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=dg}
 T {self-bias at the trip point} 340 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MD1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=dg}
-C {lab_pin.sym} 620 30 0 0 {name=l7 lab=d1}
+C {lab_pin.sym} 620 30 0 0 {name=l7 lab=P}
 C {lab_pin.sym} 620 0 0 0 {name=l8 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l9 lab=d1}
+C {lab_pin.sym} 920 -30 0 0 {name=l9 lab=P}
 C {lab_pin.sym} 880 0 0 0 {name=l10 lab=dg}
 C {lab_pin.sym} 920 30 0 0 {name=l11 lab=de}
 C {lab_pin.sym} 920 0 0 0 {name=l12 lab=VSS}
@@ -29,28 +29,24 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=de}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=EN}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=VSS}
-T {Fixed P delay (PA and tank phase)} -40 210 0 0 0.35 0.35 {}
+T {Sampler data: !P two gates late} -40 210 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=MDL1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l17 lab=VDD}
-C {lab_pin.sym} -20 320 0 0 {name=l18 lab=d1}
+C {lab_pin.sym} -20 320 0 0 {name=l18 lab=pb}
 C {lab_pin.sym} 20 350 0 0 {name=l19 lab=d2}
 C {lab_pin.sym} 20 320 0 0 {name=l20 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 320 0 0 {name=MDL1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 290 0 0 {name=l21 lab=d2}
-C {lab_pin.sym} 280 320 0 0 {name=l22 lab=d1}
+C {lab_pin.sym} 280 320 0 0 {name=l22 lab=pb}
 C {lab_pin.sym} 320 350 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 320 320 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 600 320 0 0 {name=CPD model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 290 0 0 {name=l25 lab=d2}
-C {lab_pin.sym} 600 350 0 0 {name=l26 lab=VSS}
-T {14 fF, set from the pulse bench} 640 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 320 0 0 {name=MDL2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 290 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 880 320 0 0 {name=l28 lab=d2}
-C {lab_pin.sym} 920 350 0 0 {name=l29 lab=P}
+C {lab_pin.sym} 920 350 0 0 {name=l29 lab=pd1}
 C {lab_pin.sym} 920 320 0 0 {name=l30 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 320 0 0 {name=MDL2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 290 0 0 {name=l31 lab=P}
+C {lab_pin.sym} 1220 290 0 0 {name=l31 lab=pd1}
 C {lab_pin.sym} 1180 320 0 0 {name=l32 lab=d2}
 C {lab_pin.sym} 1220 350 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 1220 320 0 0 {name=l34 lab=VSS}
@@ -67,7 +63,7 @@ C {lab_pin.sym} 320 670 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 320 640 0 0 {name=l42 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 640 0 0 {name=MPRP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 610 0 0 {name=l43 lab=VDD}
-C {lab_pin.sym} 580 640 0 0 {name=l44 lab=pb}
+C {lab_pin.sym} 580 640 0 0 {name=l44 lab=pbd}
 C {lab_pin.sym} 620 670 0 0 {name=l45 lab=pr}
 C {lab_pin.sym} 620 640 0 0 {name=l46 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 640 0 0 {name=MPRN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -77,23 +73,23 @@ C {lab_pin.sym} 920 670 0 0 {name=l49 lab=VSS}
 C {lab_pin.sym} 920 640 0 0 {name=l50 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 640 0 0 {name=MPFP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 610 0 0 {name=l51 lab=VDD}
-C {lab_pin.sym} 1180 640 0 0 {name=l52 lab=pr}
-C {lab_pin.sym} 1220 670 0 0 {name=l53 lab=pf}
+C {lab_pin.sym} 1180 640 0 0 {name=l52 lab=X}
+C {lab_pin.sym} 1220 670 0 0 {name=l53 lab=xt1}
 C {lab_pin.sym} 1220 640 0 0 {name=l54 lab=VDD}
-T {third stage matches X fall to P fall} 1240 680 0 0 0.2 0.2 {}
+T {first X trim stage} 1240 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 640 0 0 {name=MPFN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 610 0 0 {name=l55 lab=pf}
-C {lab_pin.sym} 1480 640 0 0 {name=l56 lab=pr}
+C {lab_pin.sym} 1520 610 0 0 {name=l55 lab=xt1}
+C {lab_pin.sym} 1480 640 0 0 {name=l56 lab=X}
 C {lab_pin.sym} 1520 670 0 0 {name=l57 lab=VSS}
 C {lab_pin.sym} 1520 640 0 0 {name=l58 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 640 0 0 {name=MXBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 610 0 0 {name=l59 lab=VDD}
-C {lab_pin.sym} 1780 640 0 0 {name=l60 lab=X}
+C {lab_pin.sym} 1780 640 0 0 {name=l60 lab=xt2}
 C {lab_pin.sym} 1820 670 0 0 {name=l61 lab=xb}
 C {lab_pin.sym} 1820 640 0 0 {name=l62 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 640 0 0 {name=MXBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 610 0 0 {name=l63 lab=xb}
-C {lab_pin.sym} 2080 640 0 0 {name=l64 lab=X}
+C {lab_pin.sym} 2080 640 0 0 {name=l64 lab=xt2}
 C {lab_pin.sym} 2120 670 0 0 {name=l65 lab=VSS}
 C {lab_pin.sym} 2120 640 0 0 {name=l66 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 640 0 0 {name=MXRP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -205,10 +201,10 @@ C {lab_pin.sym} 5420 930 0 0 {name=l147 lab=VDD}
 C {lab_pin.sym} 5380 960 0 0 {name=l148 lab=qpr}
 C {lab_pin.sym} 5420 990 0 0 {name=l149 lab=pfp}
 C {lab_pin.sym} 5420 960 0 0 {name=l150 lab=VDD}
-T {following P fall} 5440 1000 0 0 0.2 0.2 {}
+T {next P rise: B spans one whole period} 5440 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5700 960 0 0 {name=MPF2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5720 930 0 0 {name=l151 lab=pfp}
-C {lab_pin.sym} 5680 960 0 0 {name=l152 lab=pf}
+C {lab_pin.sym} 5680 960 0 0 {name=l152 lab=pr}
 C {lab_pin.sym} 5720 990 0 0 {name=l153 lab=pfx}
 C {lab_pin.sym} 5720 960 0 0 {name=l154 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6000 960 0 0 {name=MPF3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -223,7 +219,7 @@ C {lab_pin.sym} 6320 990 0 0 {name=l161 lab=qpf}
 C {lab_pin.sym} 6320 960 0 0 {name=l162 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6600 960 0 0 {name=MPF5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6620 930 0 0 {name=l163 lab=qpf}
-C {lab_pin.sym} 6580 960 0 0 {name=l164 lab=pf}
+C {lab_pin.sym} 6580 960 0 0 {name=l164 lab=pr}
 C {lab_pin.sym} 6620 990 0 0 {name=l165 lab=pfm}
 C {lab_pin.sym} 6620 960 0 0 {name=l166 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6900 960 0 0 {name=MPF6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -294,7 +290,7 @@ C {lab_pin.sym} 3320 1310 0 0 {name=l217 lab=VSS}
 C {lab_pin.sym} 3320 1280 0 0 {name=l218 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1280 0 0 {name=MGAPA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 1250 0 0 {name=l219 lab=VDD}
-C {lab_pin.sym} 3580 1280 0 0 {name=l220 lab=qx}
+C {lab_pin.sym} 3580 1280 0 0 {name=l220 lab=qxd}
 C {lab_pin.sym} 3620 1310 0 0 {name=l221 lab=ab}
 C {lab_pin.sym} 3620 1280 0 0 {name=l222 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 1280 0 0 {name=MGAPB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -304,7 +300,7 @@ C {lab_pin.sym} 3920 1310 0 0 {name=l225 lab=ab}
 C {lab_pin.sym} 3920 1280 0 0 {name=l226 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1280 0 0 {name=MGANA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 1250 0 0 {name=l227 lab=ab}
-C {lab_pin.sym} 4180 1280 0 0 {name=l228 lab=qx}
+C {lab_pin.sym} 4180 1280 0 0 {name=l228 lab=qxd}
 C {lab_pin.sym} 4220 1310 0 0 {name=l229 lab=gan}
 C {lab_pin.sym} 4220 1280 0 0 {name=l230 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 1280 0 0 {name=MGANB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -367,8 +363,8 @@ C {lab_pin.sym} 600 1630 0 0 {name=l272 lab=VSS}
 T {1 pF, 10 ns with 10 kohm} 640 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 1600 0 0 {name=RB1 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 1570 0 0 {name=l273 lab=b}
-C {lab_pin.sym} 900 1630 0 0 {name=l274 lab=FB}
-T {divider halves the weight of B} 940 1640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 1630 0 0 {name=l274 lab=rb1}
+T {3 : 1 divider weights B by 1/4: B spans one whole P period} 940 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1600 0 0 {name=RB2 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1570 0 0 {name=l275 lab=FB}
 C {lab_pin.sym} 1200 1630 0 0 {name=l276 lab=VSS}
@@ -376,44 +372,24 @@ C {sg13g2_pr/cap_cmim.sym} 1500 1600 0 0 {name=CB model=cap_cmim w=25.6u l=25.6u
 C {lab_pin.sym} 1500 1570 0 0 {name=l277 lab=FB}
 C {lab_pin.sym} 1500 1630 0 0 {name=l278 lab=VSS}
 T {Quarter-period sampler} -40 1810 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MTD1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1890 0 0 {name=l279 lab=VDD}
-C {lab_pin.sym} -20 1920 0 0 {name=l280 lab=qx}
-C {lab_pin.sym} 20 1950 0 0 {name=l281 lab=t1}
-C {lab_pin.sym} 20 1920 0 0 {name=l282 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1920 0 0 {name=MTD1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1890 0 0 {name=l283 lab=t1}
-C {lab_pin.sym} 280 1920 0 0 {name=l284 lab=qx}
-C {lab_pin.sym} 320 1950 0 0 {name=l285 lab=VSS}
-C {lab_pin.sym} 320 1920 0 0 {name=l286 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1920 0 0 {name=MTD2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1890 0 0 {name=l287 lab=VDD}
-C {lab_pin.sym} 580 1920 0 0 {name=l288 lab=t1}
-C {lab_pin.sym} 620 1950 0 0 {name=l289 lab=sc}
-C {lab_pin.sym} 620 1920 0 0 {name=l290 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1920 0 0 {name=MTD2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1890 0 0 {name=l291 lab=sc}
-C {lab_pin.sym} 880 1920 0 0 {name=l292 lab=t1}
-C {lab_pin.sym} 920 1950 0 0 {name=l293 lab=VSS}
-C {lab_pin.sym} 920 1920 0 0 {name=l294 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1920 0 0 {name=MS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1890 0 0 {name=l295 lab=VDD}
-C {lab_pin.sym} 1180 1920 0 0 {name=l296 lab=pb}
+C {lab_pin.sym} 1180 1920 0 0 {name=l296 lab=s2}
 C {lab_pin.sym} 1220 1950 0 0 {name=l297 lab=sa}
 C {lab_pin.sym} 1220 1920 0 0 {name=l298 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1920 0 0 {name=MS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1890 0 0 {name=l299 lab=sa}
-C {lab_pin.sym} 1480 1920 0 0 {name=l300 lab=sc}
+C {lab_pin.sym} 1480 1920 0 0 {name=l300 lab=qx}
 C {lab_pin.sym} 1520 1950 0 0 {name=l301 lab=sx1}
 C {lab_pin.sym} 1520 1920 0 0 {name=l302 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1920 0 0 {name=MS3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1890 0 0 {name=l303 lab=sx1}
-C {lab_pin.sym} 1780 1920 0 0 {name=l304 lab=pb}
+C {lab_pin.sym} 1780 1920 0 0 {name=l304 lab=s2}
 C {lab_pin.sym} 1820 1950 0 0 {name=l305 lab=VSS}
 C {lab_pin.sym} 1820 1920 0 0 {name=l306 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1920 0 0 {name=MS4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1890 0 0 {name=l307 lab=VDD}
-C {lab_pin.sym} 2080 1920 0 0 {name=l308 lab=sc}
+C {lab_pin.sym} 2080 1920 0 0 {name=l308 lab=qx}
 C {lab_pin.sym} 2120 1950 0 0 {name=l309 lab=sx2}
 C {lab_pin.sym} 2120 1920 0 0 {name=l310 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1920 0 0 {name=MS5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -423,7 +399,7 @@ C {lab_pin.sym} 2420 1950 0 0 {name=l313 lab=sb}
 C {lab_pin.sym} 2420 1920 0 0 {name=l314 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1920 0 0 {name=MS6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 1890 0 0 {name=l315 lab=sb}
-C {lab_pin.sym} 2680 1920 0 0 {name=l316 lab=sc}
+C {lab_pin.sym} 2680 1920 0 0 {name=l316 lab=qx}
 C {lab_pin.sym} 2720 1950 0 0 {name=l317 lab=VSS}
 C {lab_pin.sym} 2720 1920 0 0 {name=l318 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1920 0 0 {name=MS7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -433,7 +409,7 @@ C {lab_pin.sym} 3020 1950 0 0 {name=l321 lab=sq}
 C {lab_pin.sym} 3020 1920 0 0 {name=l322 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 1920 0 0 {name=MS8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3320 1890 0 0 {name=l323 lab=sq}
-C {lab_pin.sym} 3280 1920 0 0 {name=l324 lab=sc}
+C {lab_pin.sym} 3280 1920 0 0 {name=l324 lab=qx}
 C {lab_pin.sym} 3320 1950 0 0 {name=l325 lab=sc2}
 C {lab_pin.sym} 3320 1920 0 0 {name=l326 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1920 0 0 {name=MS9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -643,6 +619,133 @@ C {lab_pin.sym} 2680 3200 0 0 {name=l478 lab=pst}
 C {lab_pin.sym} 2720 3230 0 0 {name=l479 lab=FB}
 C {lab_pin.sym} 2720 3200 0 0 {name=l480 lab=VSS}
 T {equal inputs while VCTL is preset} 2740 3240 0 0 0.2 0.2 {}
+T {Arming delay: P reaches its flip-flops, and X the A gate, through equal chains, so that the
+P flip-flop is armed by X well before the P edge that ends A (no dead zone near L = 0)} -40 2500 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2640 0 0 {name=MEP1P l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2610 0 0 {name=l901 lab=VDD}
+C {lab_pin.sym} -20 2640 0 0 {name=l902 lab=pb}
+C {lab_pin.sym} 20 2670 0 0 {name=l903 lab=e1}
+C {lab_pin.sym} 20 2640 0 0 {name=l904 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2640 0 0 {name=MEP1N l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2610 0 0 {name=l905 lab=e1}
+C {lab_pin.sym} 280 2640 0 0 {name=l906 lab=pb}
+C {lab_pin.sym} 320 2670 0 0 {name=l907 lab=VSS}
+C {lab_pin.sym} 320 2640 0 0 {name=l908 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2960 0 0 {name=MEX1P l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2930 0 0 {name=l909 lab=VDD}
+C {lab_pin.sym} -20 2960 0 0 {name=l910 lab=qx}
+C {lab_pin.sym} 20 2990 0 0 {name=l911 lab=f1}
+C {lab_pin.sym} 20 2960 0 0 {name=l912 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2960 0 0 {name=MEX1N l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2930 0 0 {name=l913 lab=f1}
+C {lab_pin.sym} 280 2960 0 0 {name=l914 lab=qx}
+C {lab_pin.sym} 320 2990 0 0 {name=l915 lab=VSS}
+C {lab_pin.sym} 320 2960 0 0 {name=l916 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2640 0 0 {name=MEP2P l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2610 0 0 {name=l917 lab=VDD}
+C {lab_pin.sym} 580 2640 0 0 {name=l918 lab=e1}
+C {lab_pin.sym} 620 2670 0 0 {name=l919 lab=e2}
+C {lab_pin.sym} 620 2640 0 0 {name=l920 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2640 0 0 {name=MEP2N l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2610 0 0 {name=l921 lab=e2}
+C {lab_pin.sym} 880 2640 0 0 {name=l922 lab=e1}
+C {lab_pin.sym} 920 2670 0 0 {name=l923 lab=VSS}
+C {lab_pin.sym} 920 2640 0 0 {name=l924 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2960 0 0 {name=MEX2P l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2930 0 0 {name=l925 lab=VDD}
+C {lab_pin.sym} 580 2960 0 0 {name=l926 lab=f1}
+C {lab_pin.sym} 620 2990 0 0 {name=l927 lab=f2}
+C {lab_pin.sym} 620 2960 0 0 {name=l928 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2960 0 0 {name=MEX2N l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2930 0 0 {name=l929 lab=f2}
+C {lab_pin.sym} 880 2960 0 0 {name=l930 lab=f1}
+C {lab_pin.sym} 920 2990 0 0 {name=l931 lab=VSS}
+C {lab_pin.sym} 920 2960 0 0 {name=l932 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2640 0 0 {name=MEP3P l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2610 0 0 {name=l933 lab=VDD}
+C {lab_pin.sym} 1180 2640 0 0 {name=l934 lab=e2}
+C {lab_pin.sym} 1220 2670 0 0 {name=l935 lab=e3}
+C {lab_pin.sym} 1220 2640 0 0 {name=l936 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2640 0 0 {name=MEP3N l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2610 0 0 {name=l937 lab=e3}
+C {lab_pin.sym} 1480 2640 0 0 {name=l938 lab=e2}
+C {lab_pin.sym} 1520 2670 0 0 {name=l939 lab=VSS}
+C {lab_pin.sym} 1520 2640 0 0 {name=l940 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2960 0 0 {name=MEX3P l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2930 0 0 {name=l941 lab=VDD}
+C {lab_pin.sym} 1180 2960 0 0 {name=l942 lab=f2}
+C {lab_pin.sym} 1220 2990 0 0 {name=l943 lab=f3}
+C {lab_pin.sym} 1220 2960 0 0 {name=l944 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2960 0 0 {name=MEX3N l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2930 0 0 {name=l945 lab=f3}
+C {lab_pin.sym} 1480 2960 0 0 {name=l946 lab=f2}
+C {lab_pin.sym} 1520 2990 0 0 {name=l947 lab=VSS}
+C {lab_pin.sym} 1520 2960 0 0 {name=l948 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2640 0 0 {name=MEP4P l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 2610 0 0 {name=l949 lab=VDD}
+C {lab_pin.sym} 1780 2640 0 0 {name=l950 lab=e3}
+C {lab_pin.sym} 1820 2670 0 0 {name=l951 lab=pbd}
+C {lab_pin.sym} 1820 2640 0 0 {name=l952 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2640 0 0 {name=MEP4N l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 2610 0 0 {name=l953 lab=pbd}
+C {lab_pin.sym} 2080 2640 0 0 {name=l954 lab=e3}
+C {lab_pin.sym} 2120 2670 0 0 {name=l955 lab=VSS}
+C {lab_pin.sym} 2120 2640 0 0 {name=l956 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2960 0 0 {name=MEX4P l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 2930 0 0 {name=l957 lab=VDD}
+C {lab_pin.sym} 1780 2960 0 0 {name=l958 lab=f3}
+C {lab_pin.sym} 1820 2990 0 0 {name=l959 lab=qxd}
+C {lab_pin.sym} 1820 2960 0 0 {name=l960 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2960 0 0 {name=MEX4N l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 2930 0 0 {name=l961 lab=qxd}
+C {lab_pin.sym} 2080 2960 0 0 {name=l962 lab=f3}
+C {lab_pin.sym} 2120 2990 0 0 {name=l963 lab=VSS}
+C {lab_pin.sym} 2120 2960 0 0 {name=l964 lab=VSS}
+T {L = 0.25 um: about 60 ps a stage, 250 ps in all, the same on both chains} 2400 2680 0 0 0.2 0.2 {}
+T {X trim: X reaches the detector two gates late, which sets the switch edge earlier by the
+P path's lateness against the tank current (about 74 ps at typical, dll bench)} -40 3200 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3340 0 0 {name=MXT2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3310 0 0 {name=l961 lab=VDD}
+C {lab_pin.sym} -20 3340 0 0 {name=l962 lab=xt1}
+C {lab_pin.sym} 20 3370 0 0 {name=l963 lab=xt2}
+C {lab_pin.sym} 20 3340 0 0 {name=l964 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3340 0 0 {name=MXT2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3310 0 0 {name=l965 lab=xt2}
+C {lab_pin.sym} 280 3340 0 0 {name=l966 lab=xt1}
+C {lab_pin.sym} 320 3370 0 0 {name=l967 lab=VSS}
+C {lab_pin.sym} 320 3340 0 0 {name=l968 lab=VSS}
+T {Sampler data chain: two more gates, as the X trim adds two to the clock; tau_d 129 ps at typical (dll bench)} 1200 3200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3340 0 0 {name=MSD1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3310 0 0 {name=l969 lab=VDD}
+C {lab_pin.sym} 1180 3340 0 0 {name=l970 lab=pd1}
+C {lab_pin.sym} 1220 3370 0 0 {name=l971 lab=s1}
+C {lab_pin.sym} 1220 3340 0 0 {name=l972 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3340 0 0 {name=MSD1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 3310 0 0 {name=l973 lab=s1}
+C {lab_pin.sym} 1480 3340 0 0 {name=l974 lab=pd1}
+C {lab_pin.sym} 1520 3370 0 0 {name=l975 lab=VSS}
+C {lab_pin.sym} 1520 3340 0 0 {name=l976 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3340 0 0 {name=MSD2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 3310 0 0 {name=l977 lab=VDD}
+C {lab_pin.sym} 1780 3340 0 0 {name=l978 lab=s1}
+C {lab_pin.sym} 1820 3370 0 0 {name=l979 lab=s2}
+C {lab_pin.sym} 1820 3340 0 0 {name=l980 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3340 0 0 {name=MSD2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 3310 0 0 {name=l981 lab=s2}
+C {lab_pin.sym} 2080 3340 0 0 {name=l982 lab=s1}
+C {lab_pin.sym} 2120 3370 0 0 {name=l983 lab=VSS}
+C {lab_pin.sym} 2120 3340 0 0 {name=l984 lab=VSS}
+C {sg13g2_pr/rppd.sym} 2700 3340 0 0 {name=RB1B w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2700 3310 0 0 {name=l985 lab=rb1}
+C {lab_pin.sym} 2700 3370 0 0 {name=l986 lab=rb2}
+C {sg13g2_pr/rppd.sym} 3000 3340 0 0 {name=RB1C w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 3310 0 0 {name=l987 lab=rb2}
+C {lab_pin.sym} 3000 3370 0 0 {name=l988 lab=FB}
+T {second and third units of the 3 : 1 divider} 2700 3400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2800 0 0 {name=CTR model=cap_cmim w=1.55u l=1.55u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2770 0 0 {name=l990 lab=e2}
+C {lab_pin.sym} 1200 2830 0 0 {name=l991 lab=VSS}
+T {3.6 fF phase trim: moves the lock point about 30 ps earlier, to T/4 at typical (dll bench)} 1240 2840 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -380 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -360 0 0 {name=p3 lab=EN}

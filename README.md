@@ -69,18 +69,18 @@ below come from the netlists (`python3 -m wetpulse.netlists`).
 | bias | 20 |
 | clipper | 21 |
 | comparator | 16 |
-| data_path | 61 |
-| delay_line | 39 |
+| data_path | 66 |
+| delay_line | 46 |
 | error_amp | 15 |
 | pa | 4 |
 | peak_detector | 14 |
-| phase_detector | 115 |
+| phase_detector | 133 |
 | preamp | 10 |
 | threshold_dac | 96 |
 | vref_high | 12 |
 | vref_low | 11 |
 | vref_switch | 9 |
-| wetpulse (top level) | 543 |
+| wetpulse (top level) | 573 |
 
 The top level counts the DLL level's LOCK buffer (4 MOS) besides its leaves, and stays under the
 ceiling of 600 MOS that keeps the top bench within its run time.
