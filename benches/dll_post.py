@@ -45,26 +45,7 @@ def main():
     t, (tank, gate, lock, vctl, coarse, preset) = load_wrdata(folder / "dll.txt", COLUMNS, single_scale=True)
     half = params["vdd"] / 2
 
-    # Tank current reference and switch leads, both edges of the switch
-    amplitude = np.percentile(np.abs(tank), 95)
-    reference = zero_crossings(t, tank, "rising", 0.0, hysteresis=HYSTERESIS * amplitude)
-    leads = switch_lead(t, gate, reference, half)
-    errors = phase_error(leads.leads)
-
-    # Static phase over the last 20 bit clocks, and its change over the 10 before
-    last = leads.times > t[-1] - 20 * BIT
-    middle = (leads.times > t[-1] - 20 * BIT) & (leads.times <= t[-1] - 10 * BIT)
-    final = leads.times > t[-1] - 10 * BIT
-    if last.sum() < 10:
-        raise ValueError("fewer than 10 switch edges in the last 20 bit clocks")
-    print(f"phase_error_ps = {errors[last].mean() * 1e12:.2f}")
-    print(f"phase_spread_ps = {np.ptp(errors[last]) * 1e12:.2f}")
-    print(f"phase_change_ps = {abs(errors[final].mean() - errors[middle].mean()) * 1e12:.2f}")
-    print(f"vctl_end_v = {vctl[-1]:.4f}")
-    print(f"coarse_end = {int(coarse[-1] > half)}")
-    print(f"releases = {zero_crossings(t, preset, 'falling', half).size}")
-
-    # LOCK
+    # LOCK and the loop's state at the end
     locked = lock[-1] > half
     print(f"locked = {int(locked)}")
     rises = zero_crossings(t, lock, "rising", half)
@@ -73,6 +54,27 @@ def main():
         print(f"lock_flag_ns = {(rises[0] - params['t_en']) * 1e9:.2f}")
     if falls.size:
         print(f"lock_fall_ns = {(falls[-1] - params['t_en']) * 1e9:.2f}")
+    print(f"vctl_end_v = {vctl[-1]:.4f}")
+    print(f"coarse_end = {int(coarse[-1] > half)}")
+    print(f"releases = {zero_crossings(t, preset, 'falling', half).size}")
+
+    # Tank current reference and switch leads, both edges of the switch
+    amplitude = np.percentile(np.abs(tank), 95)
+    reference = zero_crossings(t, tank, "rising", 0.0, hysteresis=HYSTERESIS * amplitude)
+    leads = switch_lead(t, gate, reference, half)
+    errors = phase_error(leads.leads)
+
+    # Static phase over the last 20 bit clocks, and its change over the 10 before.
+    # Without enough switch edges no phase is printed, so its rows read as not measured.
+    last = leads.times > t[-1] - 20 * BIT
+    middle = (leads.times > t[-1] - 20 * BIT) & (leads.times <= t[-1] - 10 * BIT)
+    final = leads.times > t[-1] - 10 * BIT
+    if last.sum() < 10:
+        print(f"dll_post: no phase: {last.sum()} switch edges in the last 20 bit clocks, 10 are needed")
+        return
+    print(f"phase_error_ps = {errors[last].mean() * 1e12:.2f}")
+    print(f"phase_spread_ps = {np.ptp(errors[last]) * 1e12:.2f}")
+    print(f"phase_change_ps = {abs(errors[final].mean() - errors[middle].mean()) * 1e12:.2f}")
 
     # Supply ramp: the worst error of the edges during and after the ramp at
     # which LOCK is high; LOCK may fall instead, but must be high at the end.
@@ -80,9 +82,10 @@ def main():
         during = leads.times > params["t_event"]
         high = np.interp(leads.times, t, lock) > half
         flagged = during & high
-        if not flagged.any():
-            raise ValueError("LOCK is low at every switch edge of the ramp")
-        print(f"ramp_locked_error_ps = {np.abs(errors[flagged]).max() * 1e12:.2f}")
+        if flagged.any():
+            print(f"ramp_locked_error_ps = {np.abs(errors[flagged]).max() * 1e12:.2f}")
+        else:
+            print("dll_post: no ramp error: LOCK is low at every switch edge of the ramp")
 
     try:
         settled = lock_time(leads.times, errors, 40e-12, t_enable=params["t_en"])

@@ -155,7 +155,7 @@ def main():
         return 2 * np.pi * frequency * inductance / q
 
     deck = DECK.format(
-        header=header, netlist=netlist, root=ROOT, options="", vdd=vdd, half=vdd / 2,
+        header=header, netlist=netlist, root=ROOT, options=OPTIONS, vdd=vdd, half=vdd / 2,
         ibias="20u", t_enable=T_ENABLE, t_enable_end=T_ENABLE + 100e-12, rf_amplitude=RF_AMPLITUDE,
         f_tank=TANK_FREQUENCY, rf_phase=0, pad=PAD, t_clock=1e-9, clock_high=BIT / 2 - 100e-12, bit=BIT,
         code_sources=bit_sources("code_high", code_high, vdd) + "\n" + bit_sources("code_low", code_low, vdd),
@@ -243,6 +243,10 @@ def report(t, wave, devices, gate, vdd):
 
 
 CLIPPER_GATE = "GATE"
+
+# A 100 Gohm shunt from every node (0.1 nA at the rail) lets the operating
+# point converge at slow, where gmin and source stepping both failed.
+OPTIONS = "rshunt=1e10"
 
 if __name__ == "__main__":
     try:

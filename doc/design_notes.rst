@@ -348,3 +348,23 @@ gain spread at most 2.2, delay_line bench, schematic). It also lengthens the del
 1575 to 2120 ps at typical and to about 4.2 ns at slow with the coarse step in, close to a bit period,
 and raises the highest gain to 3.9 ps/mV; the dll, loop and top benches were not run on it, so it is held
 back.
+
+4.11 Operating point at slow
+----------------------------
+
+With the new coarse step and detector the top bench's operating point at slow failed: gmin stepping and
+source stepping both gave up and the run stopped at its first time point (CI run on a fresh clone, top
+bench, schematic). A 100 Gohm shunt from every node (ngspice's rshunt, 0.1 nA at the rail) lets it
+converge in 3 s; the shunt draws nothing that the circuit's microamp currents would notice.
+
+4.12 First coarse choice at slow
+--------------------------------
+
+At slow the first coarse reading is often wrong: 16 of the 20 mismatch samples and three of the four
+tank phases without mismatch released a second time, after 64 readings with VCTL at an end, and the
+600 ns run ended before the second attempt could lock (CI run on a fresh clone, dll bench, schematic).
+The four samples that locked at the first release settled at -24 to +32 ps; the tank phase that locked
+at slow settled at -15 ps. The sampler's tau_d grows with the gates at slow while P's place against X at
+release moves with the slower X path, so the reading's window no longer covers the starting phases the
+plan gives it. This is open: the release needs a right first choice at slow, or the run must allow the
+second attempt.

@@ -75,7 +75,7 @@ plan now contains and the test or run that covers it. A finding whose run does n
        repeat the release.
      - dll_control bench (``make rtl``), cases "two clocks without P clear lock" and "no lock without
        P"; dll run with the tone stopped 50 ns, about 100 ns after LOCK (row dll_tone_restored of the
-       project's configuration).
+       project's configuration: LOCK falls at 451 ns and is high again at the end, met).
    * - DR9
      - Binary-tree DACs and a large top level would take 32 to 40 minutes a corner.
      - high
@@ -112,7 +112,8 @@ plan now contains and the test or run that covers it. A finding whose run does n
        release.
      - dll_control bench (``make rtl``), cases "range end clears lock" and "retry after 64 end
        readings"; dll run with the supply ramped from 1.32 to 1.08 V and back over 1 us after LOCK
-       (rows dll_ramp_tracking and dll_ramp_lock of the project's configuration).
+       (rows dll_ramp_tracking and dll_ramp_lock of the project's configuration: LOCK high at the end,
+       worst edge 119.6 ps while locked, open).
    * - DR15
      - EN falling during calibration lets the search finish against a stopped detector and keeps wrong
        codes until reset.

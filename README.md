@@ -36,23 +36,27 @@ and the pulse-path rows by `signoff run signoff/wetpulse_cases.toml`; each row's
 | Row | Limit | Figure at typical | Status |
 |---|---|---|---|
 | Bit errors, one PRBS5 period after LOCK (typical) | 0 | 0 (LOCK at 341.5 ns) | met |
-| On/off ratio, weakest 1 over strongest 0 (typical) | at least 20 dB | 24.9 dB | met |
-| Bit errors and on/off at every corner | as above | LOCK never rises at slow | open |
-| 3 to 5 GHz energy fraction | at least 0.5 | 0.084 | open |
-| Highest sg13_lv terminal voltage in the clipper | at most 1.65 V | 1.37 V (1.26 V at slow) | met at typical and slow |
-| Supply power, all ones after LOCK | at most 6 mW | 3.90 mW | met |
+| On/off ratio, weakest 1 over strongest 0 (typical) | at least 20 dB | 27.6 dB | met |
+| Bit errors and on/off at every corner | as above | LOCK never rises in the top bench at fast | open |
+| 3 to 5 GHz energy fraction | at least 0.5 | 0.080 | open |
+| Highest sg13_lv terminal voltage in the clipper | at most 1.65 V | 1.36 V | met at typical and fast |
+| Supply power, all ones after LOCK | at most 6 mW | 4.09 mW | met |
 | In-band efficiency (stretch) | at least 15% | 0.0024% | printed |
-| DLL lock time and phase, four tank phases | 400 ns, 40 ps | no lock in the dll bench | open |
-| DLL mismatch, 20 samples at slow | lock, 60 ps | no lock | open |
-| Error amplifier phase margin | at least 45 degrees | 49 degrees | open at slow and fast |
+| DLL static phase, four tank phases | within 40 ps of T/4 | -0.1, -8.4, -1.9 and -9.2 ps | met |
+| DLL lock time, four tank phases | 400 ns, every edge within 40 ps | LOCK at 342 to 347 ns; single edges 56 to 65 ps off | open |
+| DLL mismatch, 20 samples at slow | lock, 60 ps | 4 of 20 lock | open |
+| Error amplifier phase margin | at least 45 degrees | 50.4 degrees (67.9 slow, 47.0 fast) | met |
 | Reference driver phase margin | at least 45 degrees | 79.5 degrees (78.6 slow, 81.8 fast) | met |
-| Start-up of self-biased blocks | at least 0.5 | 0.97 (0.97 slow, 1.00 fast) | met |
+| Start-up of self-biased blocks | at least 0.5 | 0.97 to 1.00 at the three corners | met |
 | Calibration, model, logic flow | | not built | open |
 
-The top bench figures at typical and slow come from the CI run of `.ci/run` on a fresh clone of this
-tree (top bench, schematic); the driver, start-up and loop figures from `signoff sim` runs of their benches
-at each corner (schematic). At typical the DLL locks, but with the switch edge 103 ps ahead of the tank
-current instead of 273 ps; the dll bench's own rows are open, see the design notes.
+All figures come from one CI run of `.ci/run` on a fresh clone (schematic), made just before the node
+shunt of design notes 4.11 was added; that run could not print the slow corner of the top bench, whose
+operating point failed. The
+DLL's mean phase at typical is within 10 ps of T/4 at all four tank phases, but the switch gate's rising
+and falling edges sit 56 to 65 ps either side of that mean, so the lock time row, which asks every edge
+to stay within 40 ps, is open; at slow the first coarse choice is often wrong (design notes 4.9 and
+4.12). In the top bench at typical the switch leads the tank current by 312 ps (median of its edges).
 
 The top bench takes its two threshold codes from the recorded code sweep in `benches/codes.csv`
 (`make codes`, the pair of the largest pulse energy on the pulse bench over a 4 by 4 grid at each corner),
