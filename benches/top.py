@@ -202,6 +202,12 @@ def report(t, wave, devices, gate, vdd):
     first = t_frame + ((phase - t_frame) % BIT)
     window_start = first + TANK_PERIOD / 8
     count = prbs.PERIOD + MAX_LAG
+    if window_start + count * BIT > t[-1]:
+        # As when LOCK never rises: no whole PRBS5 period was sent within the run
+        print(f"LOCK rose too late: the PRBS5 period's windows end at "
+              f"{(window_start + count * BIT) * 1e9:.1f} ns, after the record's {t[-1] * 1e9:.1f} ns")
+        print(f"bit_errors = {prbs.PERIOD}")
+        return
     energies = energy.bit_energies(t, wave["ant"], window_start, BIT, count)
     sent = prbs.prbs5(prbs.PERIOD)
     received = energy.decide_bits(energies)
@@ -222,13 +228,17 @@ def report(t, wave, devices, gate, vdd):
     # All ones after the PRBS5 period
     ones_start = stop + 2 * BIT
     ones_stop = ones_start + ONES_BITS * BIT
-    inside = (t >= ones_start) & (t <= ones_stop)
-    supply = -integrate(wave["supply"][inside], t[inside]) / (ones_stop - ones_start)
-    power = vdd * supply
-    print(f"power_mw = {power * 1e3:.4f}")
-    ones_energy = energy.bit_energies(t, wave["ant"], ones_start, ones_stop - ones_start, 1)[0]
-    in_band = ones_energy * energy.band_fraction(t, wave["ant"], t_start=ones_start, t_stop=ones_stop)
-    print(f"efficiency_pct = {100 * in_band / (ones_stop - ones_start) / power:.4f}")
+    if ones_stop > t[-1]:
+        print(f"no power figure: the all-ones stretch ends at {ones_stop * 1e9:.1f} ns, "
+              f"after the record's {t[-1] * 1e9:.1f} ns (LOCK rose late)")
+    else:
+        inside = (t >= ones_start) & (t <= ones_stop)
+        supply = -integrate(wave["supply"][inside], t[inside]) / (ones_stop - ones_start)
+        power = vdd * supply
+        print(f"power_mw = {power * 1e3:.4f}")
+        ones_energy = energy.bit_energies(t, wave["ant"], ones_start, ones_stop - ones_start, 1)[0]
+        in_band = ones_energy * energy.band_fraction(t, wave["ant"], t_start=ones_start, t_stop=ones_stop)
+        print(f"efficiency_pct = {100 * in_band / (ones_stop - ones_start) / power:.4f}")
 
     # Lead of the switch gate against the tank current's rising zero crossing
     # The clipper puts a dip near zero into each positive half wave of the

@@ -37,9 +37,9 @@ and the pulse-path rows by `signoff run signoff/wetpulse_cases.toml`; each row's
 |---|---|---|---|
 | Bit errors, one PRBS5 period after LOCK (typical) | 0 | 0 (LOCK at 341.5 ns) | met |
 | On/off ratio, weakest 1 over strongest 0 (typical) | at least 20 dB | 27.6 dB | met |
-| Bit errors and on/off at every corner | as above | LOCK never rises in the top bench at fast | open |
+| Bit errors and on/off at every corner | as above | 0 errors and 22.8 dB at slow; LOCK never rises in the top bench at fast | open |
 | 3 to 5 GHz energy fraction | at least 0.5 | 0.080 | open |
-| Highest sg13_lv terminal voltage in the clipper | at most 1.65 V | 1.36 V | met at typical and fast |
+| Highest sg13_lv terminal voltage in the clipper | at most 1.65 V | 1.36 V (1.52 V slow, 1.34 V fast) | met |
 | Supply power, all ones after LOCK | at most 6 mW | 4.09 mW | met |
 | In-band efficiency (stretch) | at least 15% | 0.0024% | printed |
 | DLL static phase, four tank phases | within 40 ps of T/4 | -0.1, -8.4, -1.9 and -9.2 ps | met |
@@ -52,7 +52,8 @@ and the pulse-path rows by `signoff run signoff/wetpulse_cases.toml`; each row's
 
 All figures come from one CI run of `.ci/run` on a fresh clone (schematic), made just before the node
 shunt of design notes 4.11 was added; that run could not print the slow corner of the top bench, whose
-operating point failed. The
+operating point failed. The slow figures of the top bench come from a `signoff sim` run of it at slow
+with the shunt (schematic). The
 DLL's mean phase at typical is within 10 ps of T/4 at all four tank phases, but the switch gate's rising
 and falling edges sit 56 to 65 ps either side of that mean, so the lock time row, which asks every edge
 to stay within 40 ps, is open; at slow the first coarse choice is often wrong (design notes 4.9 and
