@@ -35,7 +35,7 @@ and the pulse-path rows by `signoff run signoff/wetpulse_cases.toml`; each row's
 
 | Row | Limit | Figure at typical | Status |
 |---|---|---|---|
-| Bit errors, one PRBS5 period after LOCK (typical) | 0 | 0 (LOCK at 341.5 ns) | met |
+| Bit errors, one PRBS5 period after LOCK (typical) | 0 | 0 (LOCK at 354.6 ns) | met |
 | On/off ratio, weakest 1 over strongest 0 (typical) | at least 20 dB | 27.6 dB | met |
 | Bit errors and on/off at every corner | as above | 0 errors and 22.8 dB at slow; LOCK never rises in the top bench at fast | open |
 | 3 to 5 GHz energy fraction | at least 0.5 | 0.080 | open |
@@ -50,10 +50,9 @@ and the pulse-path rows by `signoff run signoff/wetpulse_cases.toml`; each row's
 | Start-up of self-biased blocks | at least 0.5 | 0.97 to 1.00 at the three corners | met |
 | Calibration, model, logic flow | | not built | open |
 
-All figures come from one CI run of `.ci/run` on a fresh clone (schematic), made just before the node
-shunt of design notes 4.11 was added; that run could not print the slow corner of the top bench, whose
-operating point failed. The slow figures of the top bench come from a `signoff sim` run of it at slow
-with the shunt (schematic). The
+All figures come from the CI run of `.ci/run` on a fresh clone of this tree (schematic, 51 minutes on
+8 cores); the run before it, without the node shunt of design notes 4.11, gave the same DLL figures and
+LOCK at 341.5 ns in the top bench at typical. The
 DLL's mean phase at typical is within 10 ps of T/4 at all four tank phases, but the switch gate's rising
 and falling edges sit 56 to 65 ps either side of that mean, so the lock time row, which asks every edge
 to stay within 40 ps, is open; at slow the first coarse choice is often wrong (design notes 4.9 and
