@@ -2,7 +2,8 @@
 # dll_post.py : lock time and static phase from the dll bench
 # ------------------------------------------------------------------------------
 # The phase is the switch gate's crossing of VDD/2 against the next rising zero
-# crossing of the series tank's current, never against P. A run that does not
+# crossing of the series tank's current, never against P, and each figure takes
+# the worst single edge of either polarity. A run that does not
 # settle prints the figures it has and no lock_ns, so its lock time row fails
 # as not measured.
 import os
@@ -15,15 +16,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from wetpulse.records import load_wrdata, zero_crossings  # noqa: E402
-from wetpulse.timing import lock_time, phase_error, switch_lead  # noqa: E402
+from wetpulse.timing import lock_time, phase_error, polarity_errors, switch_lead, tank_rises  # noqa: E402
 
 COLUMNS = 6
 BIT = 4.3716e-9
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-# The clipper puts a dip near zero into each positive half wave of the tank
-# current, so a rising crossing needs 60 % of the amplitude as hysteresis.
-HYSTERESIS = 0.6
 
 
 def deck_parameters(deck):
@@ -59,12 +56,12 @@ def main():
     print(f"releases = {zero_crossings(t, preset, 'falling', half).size}")
 
     # Tank current reference and switch leads, both edges of the switch
-    amplitude = np.percentile(np.abs(tank), 95)
-    reference = zero_crossings(t, tank, "rising", 0.0, hysteresis=HYSTERESIS * amplitude)
+    reference = tank_rises(t, tank)
     leads = switch_lead(t, gate, reference, half)
     errors = phase_error(leads.leads)
 
-    # Static phase over the last 20 bit clocks, and its change over the 10 before.
+    # Static phase over the last 20 bit clocks: the worst single edge, with each
+    # polarity's worst beside it, and the mean's change over the 10 before.
     # Without enough switch edges no phase is printed, so its rows read as not measured.
     last = leads.times > t[-1] - 20 * BIT
     middle = (leads.times > t[-1] - 20 * BIT) & (leads.times <= t[-1] - 10 * BIT)
@@ -72,7 +69,10 @@ def main():
     if last.sum() < 10:
         print(f"dll_post: no phase: {last.sum()} switch edges in the last 20 bit clocks, 10 are needed")
         return
-    print(f"phase_error_ps = {errors[last].mean() * 1e12:.2f}")
+    worst = polarity_errors(errors[last], leads.rising[last])
+    print(f"phase_error_ps = {worst.worst * 1e12:.2f}")
+    print(f"phase_rising_ps = {worst.rising * 1e12:.2f}")
+    print(f"phase_falling_ps = {worst.falling * 1e12:.2f}")
     print(f"phase_spread_ps = {np.ptp(errors[last]) * 1e12:.2f}")
     print(f"phase_change_ps = {abs(errors[final].mean() - errors[middle].mean()) * 1e12:.2f}")
 

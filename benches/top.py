@@ -100,8 +100,7 @@ ctankpad tank 0 {pad}
 cclippad clip 0 {pad}
 cantpad ant 0 {pad}
 
-xwp vdd 0 rf_in bit_clk data en ibias tank clip ant lock
-+ {code_ports} wetpulse
+{instance}
 
 .control
 set num_threads=1
@@ -113,14 +112,14 @@ wrdata top.wrdata v(ant) v(lock) v(frame) v(clip) i(vdd) i(vtank) {saves}
 """
 
 
-def clipper_devices(netlist_text, top_text):
-    """sg13_lv devices of the clipper and the bench names of their nodes."""
-    devices = netlists.mos_devices(netlist_text, "clipper")
+def cell_devices(netlist_text, top_text, instance, cell, models):
+    """MOS devices of one leaf of the top level, with the bench names of their nodes."""
+    devices = netlists.mos_devices(netlist_text, cell, models)
     outer = netlists.instance_nets(top_text, "xwp", "wetpulse")
-    clip_ports = netlists.instance_nets(top_text, "xclip", "clipper", netlist_text)
+    ports = netlists.instance_nets(top_text, instance, cell, netlist_text)
 
     def name(node):
-        inner = netlists.node_path(node, clip_ports, "xwp.xclip")
+        inner = netlists.node_path(node, ports, f"xwp.{instance}")
         if inner.startswith("xwp."):
             return inner
         return netlists.node_path(inner, outer, "xwp")
@@ -138,12 +137,12 @@ def main():
           f"in benches/codes.csv, not from calibration")
 
     netlist_text = netlist.read_text()
-    top_text = (ROOT / "spice" / "wetpulse.spice").read_text() + "\n" + "xwp " + " ".join(
-        ["vdd", "0", "rf_in", "bit_clk", "data", "en", "ibias", "tank", "clip", "ant", "lock"]
-        + [f"code_high{k}" for k in range(8)] + [f"code_low{k}" for k in range(8)] + ["wetpulse"])
-    devices, node_name = clipper_devices(netlist_text, top_text)
+    code_ports = " ".join([f"code_high{k}" for k in range(8)] + [f"code_low{k}" for k in range(8)])
+    top_text = (ROOT / "spice" / "wetpulse.spice").read_text() + "\n" + INSTANCE.format(code_ports=code_ports)
+    devices, node_name = cell_devices(netlist_text, top_text, "xclip", "clipper", LV_MODELS)
+    pa_devices, _ = cell_devices(netlist_text, top_text, "xpa", "pa", HV_MODELS)
     gate = node_name(CLIPPER_GATE)
-    nodes = sorted(({n for d in devices for n in (d.drain, d.gate, d.source)} | {gate}) - {"0"})
+    nodes = sorted(({n for d in devices + pa_devices for n in (d.drain, d.gate, d.source)} | {gate}) - {"0"})
     saves = " ".join(f"v({n})" for n in nodes)
 
     (folder / "prbs_state.txt").write_text(prbs.state_table(prbs.prbs5(prbs.PERIOD)))
@@ -159,7 +158,7 @@ def main():
         ibias="20u", t_enable=T_ENABLE, t_enable_end=T_ENABLE + 100e-12, rf_amplitude=RF_AMPLITUDE,
         f_tank=TANK_FREQUENCY, rf_phase=0, pad=PAD, t_clock=1e-9, clock_high=BIT / 2 - 100e-12, bit=BIT,
         code_sources=bit_sources("code_high", code_high, vdd) + "\n" + bit_sources("code_low", code_low, vdd),
-        code_ports=" ".join([f"code_high{k}" for k in range(8)] + [f"code_low{k}" for k in range(8)]),
+        instance=INSTANCE.format(code_ports=code_ports),
         l_pa=L_PA, r_pa=coil(L_PA, 15, TANK_FREQUENCY), l_tank=L_TANK, r_tank=coil(L_TANK, 50, TANK_FREQUENCY),
         c_tank=1 / ((2 * np.pi * TANK_FREQUENCY) ** 2 * L_TANK), l_hp=L_HP, r_hp=coil(L_HP, 15, 4e9),
         saves=saves, t_stop=T_STOP)
@@ -169,14 +168,23 @@ def main():
     t, columns = records.load_wrdata(folder / "top.wrdata", len(names))
     wave = dict(zip(names, columns))
     wave["0"] = np.zeros_like(t)
-    report(t, wave, devices, gate, vdd)
+    report(t, wave, devices, pa_devices, gate, vdd)
 
 
-def report(t, wave, devices, gate, vdd):
+def print_ratings(t, wave, devices, pa_devices):
+    """Terminal peaks over the whole record, from enable to the end."""
     peak = ratings.terminal_peak(wave, devices)
     print(f"lv_peak_v = {peak.volts:.4f}")
     print(f"lv_peak_device: {peak.device} {peak.pair} at {t[peak.index] * 1e9:.2f} ns")
+    peak = ratings.terminal_peak(wave, pa_devices)
+    print(f"hv_peak_v = {peak.volts:.4f}")
+    print(f"hv_peak_device: {peak.device} {peak.pair} at {t[peak.index] * 1e9:.2f} ns")
+    print(f"tank_min_v = {wave['tank'].min():.4f}")
 
+
+def report(t, wave, devices, pa_devices, gate, vdd):
+    # Ratings are printed only from a run that sent its PRBS5 period, because
+    # an idle clipper never clips and would read low.
     locks = records.zero_crossings(t, wave["lock"], "rising", vdd / 2)
     if locks.size == 0:
         print("LOCK never rose, so no data was sent")
@@ -213,6 +221,7 @@ def report(t, wave, devices, gate, vdd):
     received = energy.decide_bits(energies)
     errors = energy.bit_errors(received, sent, MAX_LAG)
     print(f"bit_errors = {errors.errors}")
+    print_ratings(t, wave, devices, pa_devices)
     if errors.lag is None:
         return
     aligned = energies[errors.lag:errors.lag + prbs.PERIOD]
@@ -240,21 +249,27 @@ def report(t, wave, devices, gate, vdd):
         in_band = ones_energy * energy.band_fraction(t, wave["ant"], t_start=ones_start, t_stop=ones_stop)
         print(f"efficiency_pct = {100 * in_band / (ones_stop - ones_start) / power:.4f}")
 
-    # Lead of the switch gate against the tank current's rising zero crossing
-    # The clipper puts a dip near zero into each positive half wave of the
-    # current, so the crossing needs hysteresis: 60 % of the amplitude.
-    current = wave["tank_current"][t > locks[0]]
-    amplitude = np.percentile(np.abs(current), 95)
-    rises = records.zero_crossings(t, wave["tank_current"], "rising", 0.0, hysteresis=0.6 * amplitude)
-    leads = timing.switch_lead(t, wave[gate], rises[rises > locks[0]], vdd / 2)
-    error = timing.phase_error(leads.leads)
-    print(f"lead_ps = {np.median(leads.leads) * 1e12:.1f}")
-    print(f"phase_error_ps = {np.median(error) * 1e12:.1f}")
+    # Lead of the switch gate against the tank current's rising zero crossing,
+    # the worst single edge of each polarity after LOCK
+    rises = timing.tank_rises(t, wave["tank_current"], after=locks[0])
+    leads = timing.switch_lead(t, wave[gate], rises, vdd / 2)
+    worst = timing.polarity_errors(timing.phase_error(leads.leads), leads.rising)
+    closing = leads.leads[leads.rising]
+    opening = leads.leads[~leads.rising]
+    print(f"lead_closing_ps = {closing.min() * 1e12:.1f} to {closing.max() * 1e12:.1f}")
+    print(f"lead_opening_ps = {opening.min() * 1e12:.1f} to {opening.max() * 1e12:.1f}")
+    print(f"phase_rising_ps = {worst.rising * 1e12:.1f}")
+    print(f"phase_falling_ps = {worst.falling * 1e12:.1f}")
+    print(f"phase_error_ps = {worst.worst * 1e12:.1f}")
 
 
 CLIPPER_GATE = "GATE"
+LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+HV_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+INSTANCE = """xwp vdd 0 rf_in bit_clk data en ibias tank clip ant lock
++ {code_ports} wetpulse"""
 
-# A 100 Gohm shunt from every node (0.1 nA at the rail) lets the operating
+# A 10 Gohm shunt from every node (0.1 nA at the rail) lets the operating
 # point converge at slow, where gmin and source stepping both failed.
 OPTIONS = "rshunt=1e10"
 

@@ -6,7 +6,7 @@ import pytest
 
 from signals import uneven_times
 from wetpulse.records import zero_crossings
-from wetpulse.timing import grid_phase, lock_time, phase_error, switch_lead
+from wetpulse.timing import grid_phase, lock_time, phase_error, polarity_errors, switch_lead, tank_rises
 
 T = 1.0929e-9
 BIT = 4 * T
@@ -167,3 +167,80 @@ def test_grid_phase_refuses_scattered_edges():
     period = 4.3716e-9
     with pytest.raises(ValueError, match="no grid"):
         grid_phase(np.array([0.1, 1.2, 2.3, 3.4, 5.5]) * period, period)
+
+
+# ------------------------------------------------------------------------------
+# Worst edge of each polarity
+# ------------------------------------------------------------------------------
+def test_polarity_split_is_not_averaged_away():
+    reference = tank_reference(60e-9)
+    t, gate = switch_gate(edges_with_lead(reference, QUARTER + 60e-12, QUARTER - 62e-12), 60e-9)
+    found = switch_lead(t, gate, reference, 0.6)
+    worst = polarity_errors(phase_error(found.leads), found.rising)
+    assert phase_error(found.leads).mean() == pytest.approx(-1e-12, abs=0.5e-12)
+    assert worst.rising == pytest.approx(60e-12, abs=0.5e-12)
+    assert worst.falling == pytest.approx(-62e-12, abs=0.5e-12)
+    assert worst.worst == pytest.approx(-62e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("errors, rising, expected", [
+    ([10e-12, -30e-12, 5e-12, 20e-12], [True, True, False, False], (-30e-12, -30e-12, 20e-12)),
+    ([5e-12, 20e-12, 10e-12, -30e-12], [True, True, False, False], (-30e-12, 20e-12, -30e-12)),
+    ([45e-12, -3e-12], [False, True], (45e-12, -3e-12, 45e-12)),
+    ([-3e-12, 45e-12], [False, True], (45e-12, 45e-12, -3e-12)),
+])
+def test_polarity_errors_pick_the_worst_in_either_order(errors, rising, expected):
+    found = polarity_errors(np.array(errors), np.array(rising))
+    assert (found.worst, found.rising, found.falling) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("errors, rising, message", [
+    ([1e-12, 2e-12], [True, True], "no falling edge"),
+    ([1e-12, 2e-12], [False, False], "no rising edge"),
+    ([1e-12, 2e-12], [True], "booleans"),
+    ([1e-12, 2e-12], [1, 0], "booleans"),
+    ([1e-12, np.nan], [True, False], "not finite"),
+    (None, [True], "missing"),
+])
+def test_polarity_errors_bad_input_raises(errors, rising, message):
+    with pytest.raises(ValueError, match=message):
+        polarity_errors(errors, np.array(rising))
+
+
+# ------------------------------------------------------------------------------
+# Tank current crossings
+# ------------------------------------------------------------------------------
+def clipped_tank_current(stop, phase=0.31e-9, amplitude=3e-3):
+    """A tank current with a dip to about -1.4 mA inside each positive half wave, as the clipper makes."""
+    t = uneven_times(stop, 4e-12, seed=9)
+    angle = 2 * np.pi * (t - phase) / T
+    dip = np.where((np.sin(angle) > 0) & (np.cos(angle) < -0.2) & (np.cos(angle) > -0.5), 1, 0)
+    return t, amplitude * np.sin(angle) - dip * 4e-3
+
+
+def test_tank_rises_skip_the_clipper_dip():
+    t, current = clipped_tank_current(30e-9)
+    plain = zero_crossings(t, current, "rising", 0.0, hysteresis=0.1e-3)
+    rises = tank_rises(t, current)
+    assert plain.size > 1.8 * rises.size
+    assert np.diff(rises) == pytest.approx(np.full(rises.size - 1, T), abs=1e-12)
+    assert (rises[0] - 0.31e-9) % T == pytest.approx(0, abs=1e-12)
+
+
+def test_tank_rises_after_a_time_take_the_later_amplitude():
+    t, current = clipped_tank_current(30e-9)
+    current = np.where(t < 10e-9, 20 * current, current)
+    assert tank_rises(t, current, after=10e-9).size == pytest.approx((20e-9 / T), abs=1)
+    assert tank_rises(t, current, after=10e-9)[0] > 10e-9
+
+
+@pytest.mark.parametrize("current, after, hysteresis, message", [
+    (np.zeros(100), None, 0.6, "zero"),
+    (np.ones(100), 1.0, 0.6, "ends before"),
+    (np.ones(100), None, 1.5, "share of the amplitude"),
+    (np.ones(99), None, 0.6, "samples"),
+])
+def test_tank_rises_bad_input_raises(current, after, hysteresis, message):
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(ValueError, match=message):
+        tank_rises(t, current, after=after, hysteresis=hysteresis)

@@ -11,6 +11,11 @@ TANK_PERIOD = 1.0929e-9
 QUARTER = 273.2e-12
 
 SwitchLeads = namedtuple("SwitchLeads", "times leads rising")
+PolarityErrors = namedtuple("PolarityErrors", "worst rising falling")
+
+# The clipper puts a dip near zero into each positive half wave of the tank
+# current, so a rising crossing needs 60 % of the amplitude as hysteresis.
+TANK_HYSTERESIS = 0.6
 
 
 def switch_lead(t, v_switch, t_reference_rises, threshold, max_lead=None):
@@ -47,6 +52,46 @@ def switch_lead(t, v_switch, t_reference_rises, threshold, max_lead=None):
     if not keep.any():
         raise ValueError("no switch edge has a reference rise after it within max_lead")
     return SwitchLeads(edges[keep], leads[keep], polarity[keep])
+
+
+def tank_rises(t, current, after=None, hysteresis=TANK_HYSTERESIS):
+    """Rising zero crossings of the tank current, with hysteresis a share of its amplitude.
+
+    The amplitude is the 95th percentile of |current| after the time after
+    (default the whole record), so a ring-up before it does not set it.
+    """
+    t, current = record(t, current, "current")
+    hysteresis = finite(hysteresis, "hysteresis")
+    if not 0 <= hysteresis < 1:
+        raise ValueError(f"hysteresis must be a share of the amplitude from 0 to 1, got {hysteresis}")
+    later = np.ones(t.size, bool) if after is None else t > finite(after, "after")
+    if not later.any():
+        raise ValueError("the record ends before the time given as after")
+    amplitude = float(np.percentile(np.abs(current[later]), 95))
+    if amplitude <= 0:
+        raise ValueError("the tank current is zero")
+    rises = zero_crossings(t, current, "rising", 0.0, hysteresis=hysteresis * amplitude)
+    return rises if after is None else rises[rises > after]
+
+
+def polarity_errors(errors, rising):
+    """Signed error of the worst single edge, over all edges and for each polarity.
+
+    Each entry is the error of largest magnitude, so neither polarity's edges
+    are hidden behind an average of both. Both polarities must be present.
+    """
+    errors = values(errors, "errors")
+    rising = np.asarray(rising)
+    if rising.shape != errors.shape or rising.dtype != bool:
+        raise ValueError(f"rising must be {errors.size} booleans, one for each error")
+    worst = []
+    for name, chosen in (("rising", rising), ("falling", ~rising)):
+        if not chosen.any():
+            raise ValueError(f"no {name} edge among the errors")
+        picked = errors[chosen]
+        worst.append(float(picked[np.argmax(np.abs(picked))]))
+    overall = worst[0] if abs(worst[0]) >= abs(worst[1]) else worst[1]
+    return PolarityErrors(overall, worst[0], worst[1])
 
 
 def phase_error(leads, t_quarter=QUARTER, period=TANK_PERIOD):
