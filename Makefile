@@ -13,7 +13,7 @@ DESIGN     := pulse dac peak delay_line
 CASES      := signoff/wetpulse_cases.toml
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists rtl codes test ci clean $(BENCHES) $(DESIGN)
+.PHONY: all netlists rtl codes crossings test ci clean $(BENCHES) $(DESIGN)
 
 all: netlists rtl
 
@@ -52,6 +52,15 @@ $(DESIGN): netlists rtl
 # Recorded code sweep of the pulse bench, read by the top bench
 codes: netlists
 	python3 benches/code_sweep.py
+
+# Each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS  := slow_hot,fast_cold_low,fast_wcs,slow_bcs
+JOBS       ?= $(shell nproc)
+
+crossings: netlists rtl
+	signoff sim crossings/wetpulse_crossings.toml dac peak drivers startup pulse delay_line loop dll \
+	    --corner $(CROSSINGS) -j $(JOBS) --out $(BUILD)/crossings
+	@cat $(BUILD)/crossings/spec/table.md
 
 test:
 	python3 -m pytest -q tests

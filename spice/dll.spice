@@ -28,7 +28,19 @@ xwfb    FB   VSS cap_cmim w=2u   l=2u      $ 6 fF
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 aadc [BIT_CLK EN LEAD PACT VEND] [d_clk d_en d_lead d_pact d_vend] to_logic
 actl [d_clk d_en d_lead d_pact d_vend] [d_coarse d_preset d_lock] dll_ctl
-adac [d_coarse d_preset d_lock] [COARSE PRESET lock_logic] to_analog
+adac [d_coarse d_preset d_lock] [coarse_logic preset_logic lock_logic] to_analog
+
+* Bridge buffers
+* The bridges swing to the nominal vdd, so every logic output reaches the
+* transistors through two inverters on VDD and follows the supply as a cell would.
+xcs1p coarse_b coarse_logic VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xcs1n coarse_b coarse_logic VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xcs2p COARSE   coarse_b     VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xcs2n COARSE   coarse_b     VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xps1p preset_b preset_logic VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xps1n preset_b preset_logic VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xps2p PRESET   preset_b     VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xps2n PRESET   preset_b     VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * LOCK output buffer
 xlk1p lock_b lock_logic VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
