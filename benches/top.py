@@ -55,7 +55,7 @@ DECK = """* top bench: Wetpulse from EN, PRBS5 after LOCK
 .include {netlist}
 .include dll.spice
 .include {root}/spice/wetpulse.spice
-.option method=gear reltol=1e-4 {options}
+.option method=gear reltol=1e-3 {options}
 
 * Supply and bias
 vdd vdd 0 {vdd}
@@ -269,6 +269,8 @@ HV_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 INSTANCE = """xwp vdd 0 rf_in bit_clk data en ibias tank clip ant lock
 + {code_ports} wetpulse"""
 
+# reltol is 1e-3, as in the dll bench: about twice as fast as 1e-4, with the
+# same figures at typical to the digits printed (design notes 4.13).
 # A 10 Gohm shunt from every node (0.1 nA at the rail) lets the operating
 # point converge at slow, where gmin and source stepping both failed.
 OPTIONS = "rshunt=1e10"

@@ -368,3 +368,31 @@ at slow settled at -15 ps. The sampler's tau_d grows with the gates at slow whil
 release moves with the slower X path, so the reading's window no longer covers the starting phases the
 plan gives it. This is open: the release needs a right first choice at slow, or the run must allow the
 second attempt.
+
+4.13 Top bench past its time limit
+----------------------------------
+
+With three designers' runs sharing the machine, the top bench at typical reached only 429 ns of its
+560 ns in the 45 minutes that its configuration allows, and the run was stopped (scratch run of
+``signoff sim`` at typical, schematic). The same deck with reltol 1e-3 instead of 1e-4 ran in 29
+minutes under the same load and gave LOCK at 354.6 ns, no bit errors, 27.59 dB on/off, a band fraction
+of 0.080, 1.36 V on the clipper's sg13_lv devices and 4.09 mW, the figures of the last CI run at 1e-4 to
+the digits that run printed. The top bench now runs at reltol 1e-3, as the dll bench does.
+
+4.14 Phase split by polarity in the top bench
+---------------------------------------------
+
+With every phase figure taken from the worst single edge, the top bench at typical (same run as 4.13)
+shows the switch closing 217 to 226 ps and opening 313.6 to 319.2 ps ahead of the tank current's rising
+zero crossing, errors of -56.2 and +46.0 ps against T/4. The dll bench at typical and tank phase 0 gives
+-55.2 ps for the rising gate and +55.5 ps for the falling one with LOCK at 341.5 ns (scratch run of
+``signoff sim``, schematic, with the bridge buffers of 4.15). The mean of both polarities, which the
+earlier figure took, hid this split, so dll_phase is now open.
+
+4.15 Logic bridges on the nominal supply
+----------------------------------------
+
+The dac_bridge outputs of the DLL level swung to the nominal vdd while the supply-ramp case moved VDD
+from 1.32 to 1.08 V, so COARSE and PRESET drove gates above VDD at the low end of the ramp. Each logic
+output now reaches the transistors through two inverters on VDD, as LOCK's buffer does. The dll bench at
+typical and tank phase 0 locks at 341.5 ns with them, as before.
