@@ -165,12 +165,15 @@ C {lab_pin.sym} 2420 930 0 0 {name=l121 lab=sc}
 C {lab_pin.sym} 2380 960 0 0 {name=l122 lab=sx2}
 C {lab_pin.sym} 2420 990 0 0 {name=l123 lab=VSS}
 C {lab_pin.sym} 2420 960 0 0 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 960 0 0 {name=MSOP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 960 0 0 {name=MSOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 930 0 0 {name=l125 lab=VDD}
 C {lab_pin.sym} 2680 960 0 0 {name=l126 lab=sqb}
 C {lab_pin.sym} 2720 990 0 0 {name=l127 lab=sq}
 C {lab_pin.sym} 2720 960 0 0 {name=l128 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 960 0 0 {name=MSON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 960 0 0 {name=MSON l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Output skewed on purpose: sq falls fast and rises slowly, so that the switch closes about 100 ps
+earlier against its opening than an even stage would. The closing is slowed by the switch's Miller
+charge, and the tank current crosses about 54 ps earlier once the switch is closed (dll bench, typical).} 2700 1040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3020 930 0 0 {name=l129 lab=sq}
 C {lab_pin.sym} 2980 960 0 0 {name=l130 lab=sqb}
 C {lab_pin.sym} 3020 990 0 0 {name=l131 lab=VSS}
@@ -187,7 +190,8 @@ C {lab_pin.sym} 3580 960 0 0 {name=l138 lab=sqb}
 C {lab_pin.sym} 3620 990 0 0 {name=l139 lab=VSS}
 C {lab_pin.sym} 3620 960 0 0 {name=l140 lab=VSS}
 T {Switch driver} -40 1170 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1280 0 0 {name=MWP1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1280 0 0 {name=MWP1 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4.5 um: rest of the edge skew} 40 1340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1250 0 0 {name=l141 lab=VDD}
 C {lab_pin.sym} -20 1280 0 0 {name=l142 lab=sq}
 C {lab_pin.sym} 20 1310 0 0 {name=l143 lab=SW}
@@ -254,18 +258,20 @@ C {lab_pin.sym} 2420 1570 0 0 {name=l189 lab=tc}
 C {lab_pin.sym} 2380 1600 0 0 {name=l190 lab=tx2}
 C {lab_pin.sym} 2420 1630 0 0 {name=l191 lab=VSS}
 C {lab_pin.sym} 2420 1600 0 0 {name=l192 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1600 0 0 {name=MTOP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1600 0 0 {name=MTOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 1570 0 0 {name=l193 lab=VDD}
 C {lab_pin.sym} 2680 1600 0 0 {name=l194 lab=tqb}
 C {lab_pin.sym} 2720 1630 0 0 {name=l195 lab=tq}
 C {lab_pin.sym} 2720 1600 0 0 {name=l196 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1600 0 0 {name=MTON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1600 0 0 {name=MTON l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {skewed as the switch flip-flop} 2700 1680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3020 1570 0 0 {name=l197 lab=tq}
 C {lab_pin.sym} 2980 1600 0 0 {name=l198 lab=tqb}
 C {lab_pin.sym} 3020 1630 0 0 {name=l199 lab=VSS}
 C {lab_pin.sym} 3020 1600 0 0 {name=l200 lab=VSS}
 T {Replica switch driver} -40 1810 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MVP1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MVP1 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as MWP1} 40 1980 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1890 0 0 {name=l201 lab=VDD}
 C {lab_pin.sym} -20 1920 0 0 {name=l202 lab=tq}
 C {lab_pin.sym} 20 1950 0 0 {name=l203 lab=rsw}
@@ -343,7 +349,7 @@ C {lab_pin.sym} 320 2530 0 0 {name=l255 lab=VSS}
 C {lab_pin.sym} 280 2560 0 0 {name=l256 lab=VDD}
 C {lab_pin.sym} 320 2590 0 0 {name=l257 lab=dswm}
 C {lab_pin.sym} 320 2560 0 0 {name=l258 lab=VSS}
-T {cascode, drain grounded for no current} 340 2600 0 0 0.2 0.2 {}
+T {cascode with its drain grounded, no current. Its gate must follow the gate of the clipper's M7} 340 2600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2560 0 0 {name=MGSP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2530 0 0 {name=l259 lab=VDD}
 C {lab_pin.sym} 580 2560 0 0 {name=l260 lab=X}
