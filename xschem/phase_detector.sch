@@ -71,25 +71,30 @@ C {lab_pin.sym} 920 610 0 0 {name=l47 lab=pr}
 C {lab_pin.sym} 880 640 0 0 {name=l48 lab=pb}
 C {lab_pin.sym} 920 670 0 0 {name=l49 lab=VSS}
 C {lab_pin.sym} 920 640 0 0 {name=l50 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 640 0 0 {name=MPFP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 640 0 0 {name=MDX1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 610 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 1180 640 0 0 {name=l52 lab=X}
 C {lab_pin.sym} 1220 670 0 0 {name=l53 lab=xt1}
 C {lab_pin.sym} 1220 640 0 0 {name=l54 lab=VDD}
-T {first X trim stage} 1240 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 640 0 0 {name=MPFN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {digitizer copy: X passes the same inverter and enable foot as DRIVE} 1240 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 640 0 0 {name=MDX2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 610 0 0 {name=l55 lab=xt1}
 C {lab_pin.sym} 1480 640 0 0 {name=l56 lab=X}
-C {lab_pin.sym} 1520 670 0 0 {name=l57 lab=VSS}
+C {lab_pin.sym} 1520 670 0 0 {name=l57 lab=xe}
 C {lab_pin.sym} 1520 640 0 0 {name=l58 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 760 0 0 {name=MDX3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 730 0 0 {name=l2001 lab=xe}
+C {lab_pin.sym} 1480 760 0 0 {name=l2002 lab=EN}
+C {lab_pin.sym} 1520 790 0 0 {name=l2003 lab=VSS}
+C {lab_pin.sym} 1520 760 0 0 {name=l2004 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 640 0 0 {name=MXBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 610 0 0 {name=l59 lab=VDD}
-C {lab_pin.sym} 1780 640 0 0 {name=l60 lab=xt2}
+C {lab_pin.sym} 1780 640 0 0 {name=l60 lab=xt1}
 C {lab_pin.sym} 1820 670 0 0 {name=l61 lab=xb}
 C {lab_pin.sym} 1820 640 0 0 {name=l62 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 640 0 0 {name=MXBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 610 0 0 {name=l63 lab=xb}
-C {lab_pin.sym} 2080 640 0 0 {name=l64 lab=xt2}
+C {lab_pin.sym} 2080 640 0 0 {name=l64 lab=xt1}
 C {lab_pin.sym} 2120 670 0 0 {name=l65 lab=VSS}
 C {lab_pin.sym} 2120 640 0 0 {name=l66 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 640 0 0 {name=MXRP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -702,19 +707,7 @@ C {lab_pin.sym} 2080 2960 0 0 {name=l962 lab=f3}
 C {lab_pin.sym} 2120 2990 0 0 {name=l963 lab=VSS}
 C {lab_pin.sym} 2120 2960 0 0 {name=l964 lab=VSS}
 T {L = 0.25 um: about 60 ps a stage, 250 ps in all, the same on both chains} 2400 2680 0 0 0.2 0.2 {}
-T {X trim: X reaches the detector two gates late, which sets the switch edge earlier by the
-P path's lateness against the tank current (about 74 ps at typical, dll bench)} -40 3200 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3340 0 0 {name=MXT2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3310 0 0 {name=l961 lab=VDD}
-C {lab_pin.sym} -20 3340 0 0 {name=l962 lab=xt1}
-C {lab_pin.sym} 20 3370 0 0 {name=l963 lab=xt2}
-C {lab_pin.sym} 20 3340 0 0 {name=l964 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3340 0 0 {name=MXT2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 3310 0 0 {name=l965 lab=xt2}
-C {lab_pin.sym} 280 3340 0 0 {name=l966 lab=xt1}
-C {lab_pin.sym} 320 3370 0 0 {name=l967 lab=VSS}
-C {lab_pin.sym} 320 3340 0 0 {name=l968 lab=VSS}
-T {Sampler data chain: two more gates, as the X trim adds two to the clock; tau_d 129 ps at typical (dll bench)} 1200 3200 0 0 0.25 0.25 {}
+T {Sampler data chain: two more gates to set tau_d} 1200 3200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3340 0 0 {name=MSD1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 3310 0 0 {name=l969 lab=VDD}
 C {lab_pin.sym} 1180 3340 0 0 {name=l970 lab=pd1}
@@ -742,10 +735,6 @@ C {sg13g2_pr/rppd.sym} 3000 3340 0 0 {name=RB1C w=0.5u l=38u model=rppd body=VSS
 C {lab_pin.sym} 3000 3310 0 0 {name=l987 lab=rb2}
 C {lab_pin.sym} 3000 3370 0 0 {name=l988 lab=FB}
 T {second and third units of the 3 : 1 divider} 2700 3400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 2800 0 0 {name=CTR model=cap_cmim w=1.55u l=1.55u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 2770 0 0 {name=l990 lab=e2}
-C {lab_pin.sym} 1200 2830 0 0 {name=l991 lab=VSS}
-T {3.6 fF phase trim: moves the lock point about 30 ps earlier, to T/4 at typical (dll bench)} 1240 2840 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -380 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -360 0 0 {name=p3 lab=EN}
