@@ -368,3 +368,105 @@ at slow settled at -15 ps. The sampler's tau_d grows with the gates at slow whil
 release moves with the slower X path, so the reading's window no longer covers the starting phases the
 plan gives it. This is open: the release needs a right first choice at slow, or the run must allow the
 second attempt.
+
+4.13 Switch edges split by polarity
+-----------------------------------
+
+The rising and falling switch gate sat 55 ps either side of T/4 after lock (dll bench, schematic,
+typical, tank phase 0: -55.0 ps rising, +55.2 ps falling, no lock time). The replica was not the main
+cause. Measured from the same CKD edge in a scratch rerun of that case, the gate rose 9 ps after X and
+fell 11 ps before it. The 66 and 63 ps of section 4.9 paired each gate edge with the X edge of the other
+polarity, because the replica toggles against the 1010 data. The detector averages both polarities of X, so the lock holds their mean at T/4 and
+any difference between the two polarities of the whole chain shows up on the switch. Three parts add
+up to the 110 ps:
+
+- The switch flip-flop's output falls one stage later than it rises, and the inverters behind it do
+  not cancel it, so both chains rise about 35 ps later after CKD than they fall (X by 34 ps).
+  With the Miller charge below, the gate rises 54 ps later than it falls.
+- The switch closes while CLIP finishes its falling edge, so M8's drain drops from about 0.8 V to VREF_S
+  under its rising gate and the Miller charge slows the closing by 15 to 30 ps, depending on where the
+  edge sits. The dummy switch's drain does not move.
+- The series tank current's rising crossing comes about 54 ps earlier, against the bit clock, once the
+  switch is closed than in a 1 bit.
+
+A dummy whose cascode drain was pulled down by a NOR of the replica's SW and X, to copy the Miller step,
+also slowed the falling X edge by 11 to 16 ps and loaded X, so it was not taken. The switch flip-flop's output stage and its
+replica are now skewed (1 um PMOS, 2 um NMOS) and both SW drivers carry a 4.5 um PMOS, so that the closing
+edge leads the opening edge by about 54 ps at the gate. Scratch runs of the dll bench at tank phase 0, with
+the detector of section 4.14, gave a worst edge of +22.7 ps with 4 um and +23.9 ps with 5 um.
+
+4.14 Lock point set by a trim
+-----------------------------
+
+The P path lags the tank current by the digitizer's delay less the PA and tank's (P rises 41 ps after the
+current's rising crossing in an open-loop scratch run at typical, with DRIVE crossing its mean 11 ps
+before the current). Two inverters on X and a 3.6 fF trim on the P chain cancelled it at typical only.
+The trim and both inverters are gone. X now passes a copy of the digitizer's inverter (2 um PMOS, 1 um
+NMOS, 2 um enable foot) and then the inverter that drives the X flip-flops, exactly as DRIVE reaches pb
+through the digitizer and its inverter. The copy is not AC coupled: with the digitizer's 15 fF and
+163 kohm, X's 115 MHz square wave drooped back to the trip point within each half period and the copy
+fired 40 to 70 ps before X (scratch run), and a ten times longer bias resistor left the copy far from its
+trip point 100 ns after enable. The residual is the PA and tank's 11 ps, the AC coupling's attenuation of
+DRIVE and the half gate by which the X flip-flop clocked through xr runs later than the one clocked by xb.
+Removing one gate from the X clock also shortens the sampler's tau_d by about one gate, which was not
+measured.
+
+With both changes the dll bench (schematic, one run per point with `signoff sim`) gives the figures
+below. Every typical run locks at the first release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, tank phase
+     - Worst edge (ps)
+     - Rising, falling (ps)
+     - Lock time (ns)
+     - LOCK (ns)
+   * - typical, 0
+     - 16.39
+     - 15.76, 16.39
+     - 221.83
+     - 337.13
+   * - typical, 90
+     - 7.18
+     - -4.62, 7.18
+     - 177.85
+     - 337.14
+   * - typical, 180
+     - 11.26
+     - 6.37, 11.26
+     - 142.62
+     - 341.51
+   * - typical, 270
+     - 7.57
+     - -4.68, 7.57
+     - 177.30
+     - 341.52
+   * - fast, 270
+     - -50.62
+     - -50.62, -34.00
+     - none
+     - 324.01
+   * - slow, 270
+     - 263.24
+     - 263.24, 146.88
+     - none
+     - 433.33
+
+At fast the mean still sits 42 ps short of T/4 (it was -43.3 ps with the trim), and the skew leaves the
+closing edge 17 ps behind the opening one. VCTL ends at 0.82 V there against 0.62 to 0.73 V at typical,
+and the typical runs already move about 12 ps toward a shorter lead for each 0.1 V of VCTL, which points
+at the error amplifier's finite gain of about 60 as one part. The other runs at slow and fast were not
+repeated. The loop bench at typical gives 51.6 degrees of phase margin at the low-VCTL end and 79.9 at the
+high end, with a detector gain of 0.318 mV/ps (schematic). It ran outside `signoff sim`, on the header and
+netlist that signoff had written, because the shared machine took it past the bench's 6 minutes.
+
+4.15 Loop swings at slow after the edge skew
+--------------------------------------------
+
+At slow, tank phase 270, the run that locked at -15 ps before the changes of sections 4.13 and 4.14 now
+raises LOCK at 433 ns but never settles: VCTL swings between 0.61 and 0.69 V and the edge error between
+about -120 and +230 ps with a period of 150 to 200 ns until the run ends at 600 ns (dll bench, schematic).
+A scratch run with the new data_path and the old phase_detector read the first coarse choice wrong,
+released twice and did not lock, so the two changes were not told apart. The cause is open. The loop
+bench at slow and the mismatch samples were not run on the changes.

@@ -42,21 +42,21 @@ and the pulse-path rows by `signoff run signoff/wetpulse_cases.toml`; each row's
 | Highest sg13_lv terminal voltage in the clipper | at most 1.65 V | 1.36 V (1.52 V slow, 1.34 V fast) | met |
 | Supply power, all ones after LOCK | at most 6 mW | 4.09 mW | met |
 | In-band efficiency (stretch) | at least 15% | 0.0024% | printed |
-| DLL static phase, four tank phases | within 40 ps of T/4 | -0.1, -8.4, -1.9 and -9.2 ps | met |
-| DLL lock time, four tank phases | 400 ns, every edge within 40 ps | LOCK at 342 to 347 ns; single edges 56 to 65 ps off | open |
+| DLL static phase, worst single edge, four tank phases | within 40 ps of T/4 | 16.4, 7.2, 11.3 and 7.6 ps | met |
+| DLL lock time, four tank phases | 400 ns, every edge within 40 ps | 221.8, 177.9, 142.6 and 177.3 ns (LOCK at 337 to 342 ns) | met |
 | DLL mismatch, 20 samples at slow | lock, 60 ps | 4 of 20 lock | open |
 | Error amplifier phase margin | at least 45 degrees | 50.4 degrees (67.9 slow, 47.0 fast) | met |
 | Reference driver phase margin | at least 45 degrees | 79.5 degrees (78.6 slow, 81.8 fast) | met |
 | Start-up of self-biased blocks | at least 0.5 | 0.97 to 1.00 at the three corners | met |
 | Calibration, model, logic flow | | not built | open |
 
-All figures come from the CI run of `.ci/run` on a fresh clone of this tree (schematic, 51 minutes on
-8 cores); the run before it, without the node shunt of design notes 4.11, gave the same DLL figures and
-LOCK at 341.5 ns in the top bench at typical. The
-DLL's mean phase at typical is within 10 ps of T/4 at all four tank phases, but the switch gate's rising
-and falling edges sit 56 to 65 ps either side of that mean, so the lock time row, which asks every edge
-to stay within 40 ps, is open; at slow the first coarse choice is often wrong (design notes 4.9 and
-4.12). In the top bench at typical the switch leads the tank current by 312 ps (median of its edges).
+All figures except the two DLL rows at typical come from the CI run of `.ci/run` on a fresh clone of an
+earlier tree (schematic, 51 minutes on 8 cores). The two DLL rows come from single runs of the dll bench
+at typical, one for each tank phase (`signoff sim`, schematic), after the switch edges were skewed and
+the lock point's trim was replaced by a copy of the digitizer (design notes 4.13 and 4.14). The top bench
+and the mismatch rows were not rerun on that change. At slow the first coarse choice is often wrong
+(design notes 4.12). Before the change, the switch led the tank current by 312 ps (median of its edges)
+in the top bench at typical.
 
 The top bench takes its two threshold codes from the recorded code sweep in `benches/codes.csv`
 (`make codes`, the pair of the largest pulse energy on the pulse bench over a 4 by 4 grid at each corner),
@@ -78,13 +78,13 @@ below come from the netlists (`python3 -m wetpulse.netlists`).
 | error_amp | 15 |
 | pa | 4 |
 | peak_detector | 14 |
-| phase_detector | 133 |
+| phase_detector | 132 |
 | preamp | 10 |
 | threshold_dac | 96 |
 | vref_high | 12 |
 | vref_low | 11 |
 | vref_switch | 9 |
-| wetpulse (top level) | 573 |
+| wetpulse (top level) | 572 |
 
 The top level counts the DLL level's LOCK buffer (4 MOS) besides its leaves, and stays under the
 ceiling of 600 MOS that keeps the top bench within its run time.
