@@ -19,6 +19,20 @@
 .param l_t       = 68n
 .param l_hp      = 2n
 
+* code_end 1 and 0 take the widest (255, 0) and narrowest (0, 255) windows
+.param code_end  = -1
+.param ch        = {code_end < 0 ? code_high : 255*code_end}
+.param cl        = {code_end < 0 ? code_low : 255*(1 - code_end)}
+
+* en_edge 1 starts the all-ones run with EN low, raises it at 2 ns and drops
+* it 10 ns before the run ends, both edges with the switch open; the preamp
+* takes up to 60 ns to start at slow, so that run is twice as long
+.param en_edge   = 0
+.param en_low    = {vdd*(1-en_edge)}
+.param t_ones    = {70n+70n*en_edge}
+.param t_en_fall = {t_ones-10n}
+.csparam ones_stop = {t_ones}
+
 * switch timing, set between the runs from the first run's tank phase
 .param pattern   = 0
 .param t_zero    = 30n
@@ -30,7 +44,7 @@
 * ------------------------------------------------------------------------------
 vdd   vdd   0  {vdd}
 vsub  sub   0  0
-ven   ens   0  {vdd}
+ven   ens   0  pwl(0 {en_low} 2n {en_low} 2.05n {vdd} {t_en_fall} {vdd} {t_en_fall+50p} {en_low})
 ren   ens   en 50
 
 vrf   rfs   0  sin(0 0.4 {f0})
@@ -88,14 +102,14 @@ xdach vdd 0 en hi_h lo_h dh0 dh1 dh2 dh3 dh4 dh5 dh6 dh7 tap_h threshold_dac
 xdacl vdd 0 en hi_l lo_l dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 tap_l threshold_dac
 
 * code bits through 50 ohm
-vbh0 bh0 0 {vdd*(floor(code_high/1)   - 2*floor(code_high/2))}
-vbh1 bh1 0 {vdd*(floor(code_high/2)   - 2*floor(code_high/4))}
-vbh2 bh2 0 {vdd*(floor(code_high/4)   - 2*floor(code_high/8))}
-vbh3 bh3 0 {vdd*(floor(code_high/8)   - 2*floor(code_high/16))}
-vbh4 bh4 0 {vdd*(floor(code_high/16)  - 2*floor(code_high/32))}
-vbh5 bh5 0 {vdd*(floor(code_high/32)  - 2*floor(code_high/64))}
-vbh6 bh6 0 {vdd*(floor(code_high/64)  - 2*floor(code_high/128))}
-vbh7 bh7 0 {vdd*(floor(code_high/128) - 2*floor(code_high/256))}
+vbh0 bh0 0 {vdd*(floor(ch/1)   - 2*floor(ch/2))}
+vbh1 bh1 0 {vdd*(floor(ch/2)   - 2*floor(ch/4))}
+vbh2 bh2 0 {vdd*(floor(ch/4)   - 2*floor(ch/8))}
+vbh3 bh3 0 {vdd*(floor(ch/8)   - 2*floor(ch/16))}
+vbh4 bh4 0 {vdd*(floor(ch/16)  - 2*floor(ch/32))}
+vbh5 bh5 0 {vdd*(floor(ch/32)  - 2*floor(ch/64))}
+vbh6 bh6 0 {vdd*(floor(ch/64)  - 2*floor(ch/128))}
+vbh7 bh7 0 {vdd*(floor(ch/128) - 2*floor(ch/256))}
 rbh0 bh0 dh0 50
 rbh1 bh1 dh1 50
 rbh2 bh2 dh2 50
@@ -105,14 +119,14 @@ rbh5 bh5 dh5 50
 rbh6 bh6 dh6 50
 rbh7 bh7 dh7 50
 
-vbl0 bl0 0 {vdd*(floor(code_low/1)   - 2*floor(code_low/2))}
-vbl1 bl1 0 {vdd*(floor(code_low/2)   - 2*floor(code_low/4))}
-vbl2 bl2 0 {vdd*(floor(code_low/4)   - 2*floor(code_low/8))}
-vbl3 bl3 0 {vdd*(floor(code_low/8)   - 2*floor(code_low/16))}
-vbl4 bl4 0 {vdd*(floor(code_low/16)  - 2*floor(code_low/32))}
-vbl5 bl5 0 {vdd*(floor(code_low/32)  - 2*floor(code_low/64))}
-vbl6 bl6 0 {vdd*(floor(code_low/64)  - 2*floor(code_low/128))}
-vbl7 bl7 0 {vdd*(floor(code_low/128) - 2*floor(code_low/256))}
+vbl0 bl0 0 {vdd*(floor(cl/1)   - 2*floor(cl/2))}
+vbl1 bl1 0 {vdd*(floor(cl/2)   - 2*floor(cl/4))}
+vbl2 bl2 0 {vdd*(floor(cl/4)   - 2*floor(cl/8))}
+vbl3 bl3 0 {vdd*(floor(cl/8)   - 2*floor(cl/16))}
+vbl4 bl4 0 {vdd*(floor(cl/16)  - 2*floor(cl/32))}
+vbl5 bl5 0 {vdd*(floor(cl/32)  - 2*floor(cl/64))}
+vbl6 bl6 0 {vdd*(floor(cl/64)  - 2*floor(cl/128))}
+vbl7 bl7 0 {vdd*(floor(cl/128) - 2*floor(cl/256))}
 rbl0 bl0 dl0 50
 rbl1 bl1 dl1 50
 rbl2 bl2 dl2 50
@@ -150,11 +164,11 @@ rsws  sws sw 50
 set num_threads=1
 save v(clip) v(ant) v(drive) v(sw) v(tank) i(vit) i(vdd) i(vsub)
 + v(xclip.gate) v(xclip.swm) v(xclip.midh) v(xclip.midl)
-+ v(vref_h) v(vref_l) v(vref_s) v(xclip.shunt)
++ v(vref_h) v(vref_l) v(vref_s) v(xclip.shunt) v(xclip.cas) v(xpa.gate) v(xpa.bias)
 
 * all ones
 rusage time
-tran 10p 70n 0
+tran 10p $&ones_stop 0
 rusage time totiter traniter tranpoints
 meas tran d_close trig v(sw) val=0.6 td=4n rise=1 targ v(xclip.gate) val=0.6 td=4n rise=1
 meas tran d_open trig v(sw) val=0.6 td=4n fall=1 targ v(xclip.gate) val=0.6 td=4n fall=1
@@ -166,18 +180,20 @@ if ( d_close <= 0 ) | ( d_open <= 0 ) | ( t_rise < 60e-9 )
   quit 1
 end
 set wr_singlescale
-wrdata ones.dat v(clip) v(ant) v(drive) v(tank) i(vit) i(vdd) i(vsub) v(xclip.gate) v(xclip.swm) v(xclip.midh) v(xclip.midl) v(vref_h) v(vref_l) v(vref_s) v(sw) v(xclip.shunt)
+wrdata ones.dat v(clip) v(ant) v(drive) v(tank) i(vit) i(vdd) i(vsub) v(xclip.gate) v(xclip.swm) v(xclip.midh) v(xclip.midl) v(vref_h) v(vref_l) v(vref_s) v(sw) v(xclip.shunt) v(xclip.cas) v(xpa.gate) v(xpa.bias)
 set t_next = "$&t_next"
 echo "$&d_close $&d_open $&t_rise" > timing.txt
+echo "$&ones_stop" > ones_stop.txt
 
 * pattern
 alterparam pattern = 1
+alterparam en_edge = 0
 alterparam t_zero = $&t_next
 alterparam d_close = $&d_close
 alterparam d_open = $&d_open
 reset
 tran 10p 110n 0
-wrdata pattern.dat v(clip) v(ant) v(drive) v(tank) i(vit) i(vdd) i(vsub) v(xclip.gate) v(xclip.swm) v(xclip.midh) v(xclip.midl) v(vref_h) v(vref_l) v(vref_s) v(sw) v(xclip.shunt)
+wrdata pattern.dat v(clip) v(ant) v(drive) v(tank) i(vit) i(vdd) i(vsub) v(xclip.gate) v(xclip.swm) v(xclip.midh) v(xclip.midl) v(vref_h) v(vref_l) v(vref_s) v(sw) v(xclip.shunt) v(xclip.cas) v(xpa.gate) v(xpa.bias)
 echo "$t_next" >> timing.txt
 .endc
 

@@ -14,7 +14,7 @@ from wetpulse.energy import band_fraction, bit_energies, on_off_db  # noqa: E402
 from wetpulse.records import load_wrdata, zero_crossings  # noqa: E402
 
 COLUMNS = ["clip", "ant", "drive", "tank", "i_tank", "i_vdd", "i_sub", "gate", "swm", "midh", "midl",
-           "vref_h", "vref_l", "vref_s", "sw", "shunt"]
+           "vref_h", "vref_l", "vref_s", "sw", "shunt", "cas", "pa_gate", "pa_bias"]
 PERIOD = 1 / 915e6
 BIT = 4 * PERIOD
 QUARTER = PERIOD / 4
@@ -49,8 +49,10 @@ def main():
     # ------------------------------------------------------------------------------
     # All ones
     # ------------------------------------------------------------------------------
+    # With an EN edge the run ends 10 ns after EN falls, so the window stops short of it
     t, v = load(folder / "ones.dat")
-    stop = t[-1]
+    ones_stop = float((folder / "ones_stop.txt").read_text())
+    stop = min(t[-1], ones_stop - 12e-9 if ones_stop > 70.5e-9 else ones_stop)
     start = stop - ONES_WINDOW
     inside = window(t, start, stop)
     clip = v["clip"][inside]
@@ -162,7 +164,7 @@ def main():
     # Junction charge swings both ways each period, so only the mean is forward current.
     show("clip_junction_ua", 1e6 * float(np.mean(np.interp(grid, t, v["i_sub"]))))
 
-    cascode = [both["clip"] - both["swm"], vdd - both["clip"], vdd - both["swm"]]
+    cascode = [both["clip"] - both["swm"], both["cas"] - both["clip"], both["cas"] - both["swm"]]
     switch = [both["swm"] - both["vref_s"], both["gate"] - both["swm"], both["gate"] - both["vref_s"]]
     show("switch_vds_v", float(max(np.max(np.abs(cascode[0])), np.max(np.abs(switch[0])))))
     show("switch_vgd_v", float(max(np.max(np.abs(cascode[1])), np.max(np.abs(switch[1])))))
@@ -170,6 +172,14 @@ def main():
               both["vref_l"] - both["midl"], both["midl"] - both["clip"]]
     peaks = [np.max(np.abs(x)) for x in cascode + switch + stacks]
     show("lv_peak_v", float(max(peaks)))
+
+    # PA and its bias diode, sources at VSS
+    pa = [both["pa_gate"], both["pa_gate"] - both["tank"], both["tank"], both["pa_bias"]]
+    show("pa_vgs_v", float(np.max(np.abs(pa[0]))))
+    show("pa_vgd_v", float(np.max(np.abs(pa[1]))))
+    show("hv_peak_v", float(max(np.max(np.abs(x)) for x in pa)))
+    show("tank_max_v", float(both["tank"].max()))
+    show("tank_min_v", float(both["tank"].min()))
 
 
 if __name__ == "__main__":

@@ -253,6 +253,95 @@ typical and 33 mV at fast with 61 degrees of margin (scratch runs of the pulse a
 three times wider sink device did not help. This resizing is held back with the duty-cycle loop above,
 so the ripple stays open at 33 mV (typical) and 81 mV (fast).
 
+3.10 Switch cascode beyond its rating
+-------------------------------------
+
+The cascode M7 had its gate at VDD. With the switch open while the tank rings up, CLIP falls to
+-0.54 V at slow process, 0 °C and 1.32 V, and the gate-drain voltage of M7 reached 1.86 V at codes 255 and 0 and
+1.73 V at codes 0 and 255 against 1.65 V (pulse bench with the EN edges, schematic). Its gate (CAS)
+now comes from a bias that does not follow VDD: two diode-connected 4/4 um NMOS fed with about
+15 uA through rhigh, at 0.82 to 0.97 V over the three corners, 0 and 70 °C and 1.08 to 1.32 V (DC
+run of the bias alone, schematic). A series NMOS stops the current while EN is low, and the resistor
+then lifts CAS to VDD, so the closed switch still holds CLIP.
+
+A first cut with 1/4 um diodes at 3 uA took about 60 ns after EN to bring CAS below 1.0 V at slow
+with 0.5 pF of decoupling. With 0.2 pF it settled sooner but rippled by 0.38 V with CLIP, and the
+lower gate raised the closed switch's resistance, so the on/off ratio at typical fell to 20.1 dB
+against the 26.7 dB of section 3.5. The bias now runs at 15 uA with 1 pF, which settles within 40 ns of EN at slow, and M7 is
+120 um wide. The ratings and the on/off ratio then read as below (pulse bench, schematic, codes 128
+and 150 unless marked):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - lv_peak_v
+     - On/off
+   * - typical
+     - 1.11 V
+     - 24.9 dB
+   * - slow, 1.08 V, 0 °C
+     - 1.15 V
+     - 22.9 dB
+   * - fast, 1.32 V, 70 °C
+     - 1.20 V
+     - 28.6 dB
+   * - slow, 1.32 V, 0 °C, EN edges, codes 255 and 0
+     - 1.45 V
+     - 19.4 dB
+
+3.11 TANK above the sg13_hv rating
+----------------------------------
+
+The PA is a saturated class-C stage, so TANK swings from near VSS to about 2 VDD, and the harmonics
+in the load coil and every start of the tone add to that. At slow process, 0 °C and 1.32 V with the
+EN edges, TANK reached 3.83 V and -0.52 V (pulse bench, schematic, codes 255 and 0). Two moments
+are the worst. At a start of the tone with EN already high, which the pattern run's first
+nanoseconds reproduce, the gate's AC coupling still holds the DC level of DRIVE, so the first high of
+DRIVE takes the gate to about 1.8 V. After EN rises, the tank rings up while the references are still
+parked at the narrowest window, so the clamps hardly load it. The attempts below were run at slow process, 0 °C and 1.32 V with the
+EN edges and codes 255 and 0, then at the locked corners (pulse bench or scratch copies, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - TANK peak
+     - On/off
+   * - As built
+     - 3.83 V, -0.52 V
+     - 20.3 dB
+   * - PA of 80 um instead of 120 um
+     - 4.08 V
+     - 20.8 dB
+   * - 0.25 pF from the PA gate to VSS
+     - 3.76 V
+     - 19.9 dB
+   * - 0.5 pF from the PA gate to VSS
+     - 3.30 V
+     - 21.2 dB
+   * - 0.75 pF from the PA gate to VSS
+     - 2.59 V (codes 0 and 255)
+     - 18.5 dB, 21.5 dB at typical, 10.8 dB at slow (I_pk 0.54 mA)
+   * - 1 pF from the PA gate to VSS
+     - 2.54 V
+     - 19.0 dB
+   * - 0.5 pF from TANK to VSS
+     - 2.55 V
+     - 16.1 dB, 17.2 dB at typical, 11.1 dB at slow
+   * - 0.5 pF from TANK to VSS with a 60 nH load coil
+     - 3.61 V at the tone start, 2.27 V in steady state
+     - 18.1 dB, 14.0 dB at slow
+
+Every change that takes the peak below 3.3 V also takes the slow corner at 1.08 V below 20 dB,
+because DRIVE's duty cycle moves the gate's peak with the corner: 51% at slow and 1.32 V, 59% at
+typical and 63 to 73% at slow and 1.08 V, so the gate overdrive at slow spans about two to one over
+the supply range. A fixed attenuation that is safe at 1.32 V starves the PA at 1.08 V. The rating
+needs the duty-cycle loop of section 3.8 first, and the PA is left as built. With the cascode of
+section 3.10 the same case reads 4.35 V and -0.51 V, the first nanoseconds after EN with the
+references still parked being the worst, while typical, slow and fast read 2.91, 2.91 and 3.28 V.
+The rating at slow process and 1.32 V stays open.
+
 4.5 Second attempt at lock with the real phase reference
 --------------------------------------------------------
 

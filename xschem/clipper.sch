@@ -55,12 +55,14 @@ C {lab_pin.sym} 860 210 0 0 {name=l23 lab=REP_L}
 C {lab_pin.sym} 860 180 0 0 {name=l24 lab=SUB}
 T {copies M3} 900 160 0 0 0.2 0.2 {}
 T {OOK switch} 1220 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=M7 l=0.13u w=90u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=M7 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 0 {name=l25 lab=CLIP}
-C {lab_pin.sym} 1240 0 0 0 {name=l26 lab=VDD}
+C {lab_pin.sym} 1240 0 0 0 {name=l26 lab=CAS}
 C {lab_pin.sym} 1280 30 0 0 {name=l27 lab=SWM}
 C {lab_pin.sym} 1280 0 0 0 {name=l28 lab=SUB}
-T {cascode, holds |VDS| of M8} 1320 -20 0 0 0.2 0.2 {}
+T {cascode, holds |VDS| of M8; its gate sits near 0.9 V, so |VGD| stays
+within 1.65 V while CLIP rings below VSS with the switch open, and it is
+wider than M8 for that lower gate} 1320 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 180 0 0 {name=M8 l=0.13u w=90u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 150 0 0 {name=l29 lab=SWM}
 C {lab_pin.sym} 1240 180 0 0 {name=l30 lab=GATE}
@@ -147,3 +149,30 @@ C {lab_pin.sym} 2920 360 0 0 {name=l84 lab=SW}
 C {lab_pin.sym} 2960 390 0 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 2960 360 0 0 {name=l86 lab=VSS}
 T {small, so the shunt lands with the switch} 3000 340 0 0 0.2 0.2 {}
+T {cascode gate bias} 1220 1000 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 1260 1100 0 0 {name=R1 w=0.5e-6 l=12e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 1070 0 0 {name=l87 lab=VDD}
+C {lab_pin.sym} 1260 1130 0 0 {name=l88 lab=CAS}
+T {about 15 uA, so CAS falls within a few ns of EN and moves
+by only about 0.45 of VDD} 1300 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1280 0 0 {name=M22 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1250 0 0 {name=l89 lab=CAS}
+C {lab_pin.sym} 1240 1280 0 0 {name=l90 lab=CAS}
+C {lab_pin.sym} 1280 1310 0 0 {name=l91 lab=CASM}
+C {lab_pin.sym} 1280 1280 0 0 {name=l92 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1460 0 0 {name=M23 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1430 0 0 {name=l93 lab=CASM}
+C {lab_pin.sym} 1240 1460 0 0 {name=l94 lab=CASM}
+C {lab_pin.sym} 1280 1490 0 0 {name=l95 lab=CASE}
+C {lab_pin.sym} 1280 1460 0 0 {name=l96 lab=VSS}
+T {0.82 to 0.97 V over the corners and supplies} 1320 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1640 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1610 0 0 {name=l97 lab=CASE}
+C {lab_pin.sym} 1240 1640 0 0 {name=l98 lab=EN}
+C {lab_pin.sym} 1280 1670 0 0 {name=l99 lab=VSS}
+C {lab_pin.sym} 1280 1640 0 0 {name=l100 lab=VSS}
+T {EN low: no current, and R1 lifts CAS to VDD while the switch holds CLIP} 1320 1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 1820 0 0 {name=C2 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 1790 0 0 {name=l101 lab=CAS}
+C {lab_pin.sym} 1260 1850 0 0 {name=l102 lab=VSS}
+T {1 pF against the gate-drain charge of M7} 1300 1800 0 0 0.2 0.2 {}
