@@ -342,6 +342,51 @@ section 3.10 the same case reads 4.35 V and -0.51 V, the first nanoseconds after
 references still parked being the worst, while typical, slow and fast read 2.91, 2.91 and 3.28 V.
 The rating at slow process and 1.32 V stays open.
 
+3.12 Reference drivers against their codes
+------------------------------------------
+
+The drivers bench now drives vref_high and vref_low from threshold_dac at codes 0 and 255 and prints
+REP minus TAP. With the one-device replicas and the present DAC spans no driver follows its code at
+both ends at any corner (drivers bench, schematic, stack load of 1 mA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vref_high, code 0 and 255
+     - vref_low, code 0 and 255
+   * - typical
+     - +164 mV, +244 mV
+     - +51 mV, -97 mV
+   * - slow
+     - +277 mV, +224 mV
+     - -69 mV, -191 mV
+   * - fast
+     - +59 mV, -110 mV
+     - +315 mV, -1 mV
+
+A replica stack of two devices at the stacks' current density cannot be biased between the rails.
+Two 50 um stack devices need 1.21 V at 1 mA at typical and 1.34 V at slow and 0 °C, and a pair of
+0.5 um replica devices needs 1.31 V at 10 uA at typical and 1.46 V at slow and 0 °C, even 1.08 V at
+0.5 uA (DC runs, schematic). Above VREF_H, or below VREF_L, that leaves no room for the replica's
+current source within a supply of 1.08 V. A replica of one device between REP and the midpoint of a divider across the reference (VREF_H / 2,
+or (VREF_L + VDD) / 2, two 4 kohm rppd each) carries half of the stack's voltage and fits, so the
+clip level becomes twice the tap less the divider's offset. A scratch version of it, not in the
+design, moved the DAC's inner ends onto replica diodes (LO of vref_high 20 kohm above one, HI of
+vref_low 21 kohm below one) so that both code ends stay within reach at every corner, and gave both
+drivers an output stage that can turn fully off: the error amplifier drives a small device whose
+current M10 mirrors by 20, with the inputs swapped and a separate park device for EN. vref_high
+also needed wider PMOS loads (its NMOS pair left its common-mode range above about 0.85 V) and a
+larger R1. At the ones' stack current REP minus TAP then stayed within 2 and -11 mV (vref_high) and
+11 and -6 mV (vref_low) at typical, 18 and 5 mV and -4 and -15 mV at slow, -10 and -26 mV and 25
+and 4 mV at fast, with 75 to 100 degrees of margin (scratch runs of the drivers bench, schematic).
+Three faults remain in it. In zeros vref_high has no unity-gain crossing, because the divider draws
+up to 75 uA from VREF_H against its standing 40 uA. At fast, code 0 takes VREF_L to 8 mV. And the
+codes can move V_L only between about -0.3 V, where CLIP's low rest reaches the switch's rating,
+and VDD - 0.1 V - 2 V_D, which is -0.11 V at typical and lies below -0.3 V at slow, so the DAC span
+of vref_low, and VREF_S with it, must be chosen again before the recorded code sweep can show a
+maximum inside the range.
+
 4.5 Second attempt at lock with the real phase reference
 --------------------------------------------------------
 
