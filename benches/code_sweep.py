@@ -6,12 +6,13 @@ import argparse
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/wetpulse_cases.toml"
 GRID = [32, 96, 160, 224]
-JOBS = 4
+JOBS = 2
 FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -24,10 +25,21 @@ def figures(folder):
     return found
 
 
+def corner_supply(corner):
+    corners = tomllib.loads((ROOT / CONFIG).read_text())["corner"]
+    for entry in corners:
+        if entry["name"] == corner:
+            return entry["vdd"]
+    raise SystemExit(f"{corner}: no such corner in {CONFIG}")
+
+
 def sweep(corner, grid):
+    # The rating rows' own supply, EN edges and code ends are pinned back, so
+    # every row runs the same point and only the grid is simulated.
     spread = ",".join(str(code) for code in grid)
     command = ["signoff", "sim", "-j", str(JOBS), CONFIG, "pulse", "--corner", corner,
-               "--at", f"code_high={spread}", "--at", f"code_low={spread}"]
+               "--at", f"code_high={spread}", "--at", f"code_low={spread}",
+               "--at", f"vdd={corner_supply(corner)}", "--at", "en_edge=0", "--at", "code_end=-1"]
     print("running:", " ".join(command), flush=True)
     subprocess.run(command, cwd=ROOT, check=False)
 
