@@ -289,6 +289,9 @@ and 150 unless marked):
    * - slow, 1.32 V, 0 °C, EN edges, codes 255 and 0
      - 1.45 V
      - 19.4 dB
+   * - slow, 1.32 V, 0 °C, EN edges, codes 0 and 255
+     - 1.31 V
+     - 18.5 dB
 
 3.11 TANK above the sg13_hv rating
 ----------------------------------
@@ -332,14 +335,18 @@ EN edges and codes 255 and 0, then at the locked corners (pulse bench or scratch
    * - 0.5 pF from TANK to VSS with a 60 nH load coil
      - 3.61 V at the tone start, 2.27 V in steady state
      - 18.1 dB, 14.0 dB at slow
+   * - PMOS clamp from the PA gate to its bias, with the cascode of section 3.10
+     - 4.33 V
+     - 19.5 dB
 
 Every change that takes the peak below 3.3 V also takes the slow corner at 1.08 V below 20 dB,
 because DRIVE's duty cycle moves the gate's peak with the corner: 51% at slow and 1.32 V, 59% at
 typical and 63 to 73% at slow and 1.08 V, so the gate overdrive at slow spans about two to one over
 the supply range. A fixed attenuation that is safe at 1.32 V starves the PA at 1.08 V. The rating
 needs the duty-cycle loop of section 3.8 first, and the PA is left as built. With the cascode of
-section 3.10 the same case reads 4.35 V and -0.51 V, the first nanoseconds after EN with the
-references still parked being the worst, while typical, slow and fast read 2.91, 2.91 and 3.28 V.
+section 3.10 the same case reads 4.35 V and -0.51 V (4.26 V at codes 0 and 255), the ring-up after
+EN with the references still parked being the worst, while typical, slow and fast read 2.91, 2.91
+and 3.28 V.
 The rating at slow process and 1.32 V stays open.
 
 3.12 Reference drivers against their codes

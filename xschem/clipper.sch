@@ -153,7 +153,7 @@ T {cascode gate bias} 1220 1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 1260 1100 0 0 {name=R1 w=0.5e-6 l=12e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 1070 0 0 {name=l87 lab=VDD}
 C {lab_pin.sym} 1260 1130 0 0 {name=l88 lab=CAS}
-T {about 15 uA, so CAS falls within a few ns of EN and moves
+T {about 15 uA, so CAS settles within about 40 ns of EN and moves
 by only about 0.45 of VDD} 1300 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1280 0 0 {name=M22 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1250 0 0 {name=l89 lab=CAS}
