@@ -253,6 +253,147 @@ typical and 33 mV at fast with 61 degrees of margin (scratch runs of the pulse a
 three times wider sink device did not help. This resizing is held back with the duty-cycle loop above,
 so the ripple stays open at 33 mV (typical) and 81 mV (fast).
 
+3.10 Switch cascode beyond its rating
+-------------------------------------
+
+The cascode M7 had its gate at VDD. With the switch open while the tank rings up, CLIP falls to
+-0.54 V at slow process, 0 °C and 1.32 V, and the gate-drain voltage of M7 reached 1.86 V at codes 255 and 0 and
+1.73 V at codes 0 and 255 against 1.65 V (pulse bench with the EN edges, schematic). Its gate (CAS)
+now comes from a bias that does not follow VDD: two diode-connected 4/4 um NMOS fed with about
+15 uA through rhigh, at 0.82 to 0.97 V over the three corners, 0 and 70 °C and 1.08 to 1.32 V (DC
+run of the bias alone, schematic). A series NMOS stops the current while EN is low, and the resistor
+then lifts CAS to VDD, so the closed switch still holds CLIP.
+
+A first cut with 1/4 um diodes at 3 uA took about 60 ns after EN to bring CAS below 1.0 V at slow
+with 0.5 pF of decoupling. With 0.2 pF it settled sooner but rippled by 0.38 V with CLIP, and the
+lower gate raised the closed switch's resistance, so the on/off ratio at typical fell to 20.1 dB
+against the 26.7 dB of section 3.5. The bias now runs at 15 uA with 1 pF, which settles within 40 ns of EN at slow, and M7 is
+120 um wide. The ratings and the on/off ratio then read as below (pulse bench, schematic, codes 128
+and 150 unless marked):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - lv_peak_v
+     - On/off
+   * - typical
+     - 1.11 V
+     - 24.9 dB
+   * - slow, 1.08 V, 0 °C
+     - 1.15 V
+     - 22.9 dB
+   * - fast, 1.32 V, 70 °C
+     - 1.20 V
+     - 28.6 dB
+   * - slow, 1.32 V, 0 °C, EN edges, codes 255 and 0
+     - 1.45 V
+     - 19.4 dB
+   * - slow, 1.32 V, 0 °C, EN edges, codes 0 and 255
+     - 1.31 V
+     - 18.5 dB
+
+3.11 TANK above the sg13_hv rating
+----------------------------------
+
+The PA is a saturated class-C stage, so TANK swings from near VSS to about 2 VDD, and the harmonics
+in the load coil and every start of the tone add to that. At slow process, 0 °C and 1.32 V with the
+EN edges, TANK reached 3.83 V and -0.52 V (pulse bench, schematic, codes 255 and 0). Two moments
+are the worst. At a start of the tone with EN already high, which the pattern run's first
+nanoseconds reproduce, the gate's AC coupling still holds the DC level of DRIVE, so the first high of
+DRIVE takes the gate to about 1.8 V. After EN rises, the tank rings up while the references are still
+parked at the narrowest window, so the clamps hardly load it. The attempts below were run at slow process, 0 °C and 1.32 V with the
+EN edges and codes 255 and 0, then at the locked corners (pulse bench or scratch copies, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - TANK peak
+     - On/off
+   * - As built
+     - 3.83 V, -0.52 V
+     - 20.3 dB
+   * - PA of 80 um instead of 120 um
+     - 4.08 V
+     - 20.8 dB
+   * - 0.25 pF from the PA gate to VSS
+     - 3.76 V
+     - 19.9 dB
+   * - 0.5 pF from the PA gate to VSS
+     - 3.30 V
+     - 21.2 dB
+   * - 0.75 pF from the PA gate to VSS
+     - 2.59 V (codes 0 and 255)
+     - 18.5 dB, 21.5 dB at typical, 10.8 dB at slow (I_pk 0.54 mA)
+   * - 1 pF from the PA gate to VSS
+     - 2.54 V
+     - 19.0 dB
+   * - 0.5 pF from TANK to VSS
+     - 2.55 V
+     - 16.1 dB, 17.2 dB at typical, 11.1 dB at slow
+   * - 0.5 pF from TANK to VSS with a 60 nH load coil
+     - 3.61 V at the tone start, 2.27 V in steady state
+     - 18.1 dB, 14.0 dB at slow
+   * - PMOS clamp from the PA gate to its bias, with the cascode of section 3.10
+     - 4.33 V
+     - 19.5 dB
+
+Every change that takes the peak below 3.3 V also takes the slow corner at 1.08 V below 20 dB,
+because DRIVE's duty cycle moves the gate's peak with the corner: 51% at slow and 1.32 V, 59% at
+typical and 63 to 73% at slow and 1.08 V, so the gate overdrive at slow spans about two to one over
+the supply range. A fixed attenuation that is safe at 1.32 V starves the PA at 1.08 V. The rating
+needs the duty-cycle loop of section 3.8 first, and the PA is left as built. With the cascode of
+section 3.10 the same case reads 4.35 V and -0.51 V (4.26 V at codes 0 and 255), the ring-up after
+EN with the references still parked being the worst, while typical, slow and fast read 2.91, 2.91
+and 3.28 V.
+The rating at slow process and 1.32 V stays open.
+
+3.12 Reference drivers against their codes
+------------------------------------------
+
+The drivers bench now drives vref_high and vref_low from threshold_dac at codes 0 and 255 and prints
+REP minus TAP. With the one-device replicas and the present DAC spans no driver follows its code at
+both ends at any corner (drivers bench, schematic, stack load of 1 mA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vref_high, code 0 and 255
+     - vref_low, code 0 and 255
+   * - typical
+     - +164 mV, +244 mV
+     - +51 mV, -97 mV
+   * - slow
+     - +277 mV, +224 mV
+     - -69 mV, -191 mV
+   * - fast
+     - +59 mV, -110 mV
+     - +315 mV, -1 mV
+
+A replica stack of two devices at the stacks' current density cannot be biased between the rails.
+Two 50 um stack devices need 1.21 V at 1 mA at typical and 1.34 V at slow and 0 °C, and a pair of
+0.5 um replica devices needs 1.31 V at 10 uA at typical and 1.46 V at slow and 0 °C, even 1.08 V at
+0.5 uA (DC runs, schematic). Above VREF_H, or below VREF_L, that leaves no room for the replica's
+current source within a supply of 1.08 V. A replica of one device between REP and the midpoint of a divider across the reference (VREF_H / 2,
+or (VREF_L + VDD) / 2, two 4 kohm rppd each) carries half of the stack's voltage and fits, so the
+clip level becomes twice the tap less the divider's offset. A scratch version of it, not in the
+design, moved the DAC's inner ends onto replica diodes (LO of vref_high 20 kohm above one, HI of
+vref_low 21 kohm below one) so that both code ends stay within reach at every corner, and gave both
+drivers an output stage that can turn fully off: the error amplifier drives a small device whose
+current M10 mirrors by 20, with the inputs swapped and a separate park device for EN. vref_high
+also needed wider PMOS loads (its NMOS pair left its common-mode range above about 0.85 V) and a
+larger R1. At the ones' stack current REP minus TAP then stayed within 2 and -11 mV (vref_high) and
+11 and -6 mV (vref_low) at typical, 18 and 5 mV and -4 and -15 mV at slow, -10 and -26 mV and 25
+and 4 mV at fast, with 75 to 100 degrees of margin (scratch runs of the drivers bench, schematic).
+Three faults remain in it. In zeros vref_high has no unity-gain crossing, because the divider draws
+up to 75 uA from VREF_H against its standing 40 uA. At fast, code 0 takes VREF_L to 8 mV. And the
+codes can move V_L only between about -0.3 V, where CLIP's low rest reaches the switch's rating,
+and VDD - 0.1 V - 2 V_D, which is -0.11 V at typical and lies below -0.3 V at slow, so the DAC span
+of vref_low, and VREF_S with it, must be chosen again before the recorded code sweep can show a
+maximum inside the range.
+
 4.5 Second attempt at lock with the real phase reference
 --------------------------------------------------------
 
