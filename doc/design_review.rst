@@ -235,3 +235,87 @@ reference found a race in the phase detector. Their cases are kept here in the s
        about L = -50 ps; B spans a whole P period with weight 1/4.
      - dll bench rows dll_lock_time and dll_phase at four tank phases (LOCK at 342 to 347 ns in scratch
        runs at typical); the loop bench's detector zero.
+
+4. Review of the schematic at typical
+=====================================
+
+Once the whole transmitter ran at typical, its netlists, benches, measurements and pending list were
+reviewed again, the top bench's waveforms were read, and the pulse bench was run at the slow process with
+1.32 V and at the code ends. The table below holds those findings in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR23
+     - The switch cascode M7 has its gate at VDD and its drain on CLIP. At slow process, 0 °C and
+       1.32 V, with the tank ringing up while the switch is open, its gate-drain voltage reached 1.71 to
+       1.86 V against 1.65 V.
+     - high
+     - M7's gate from its own bias of two diode-connected NMOS, 0.82 to 0.97 V over the ranges, and M7
+       widened to 120 um (design notes 3.10).
+     - Rows pulse_lv_rating and pulse_lv_rating_edge of the project's configuration (pulse bench at the
+       three corners, and at slow process, 0 °C and 1.32 V with EN edges at both code ends).
+   * - DR24
+     - TANK reached 3.48 V at start-up and dipped to -0.36 V at slow process and 1.32 V, and no row
+       rated the PA.
+     - high
+     - Open: every PA change that kept TANK below 3.3 V lost more than the on/off margin at another
+       corner (design notes 3.11).
+     - Rows pulse_hv_rating and pulse_hv_rating_edge of the project's configuration; the top bench prints
+       hv_peak_v and tank_min_v. pulse_hv_rating_edge is pending with its figure.
+   * - DR25
+     - The top bench printed the clipper's rating from a run in which LOCK never rose and the clipper sat
+       idle.
+     - high
+     - The top bench prints its ratings only from a run that sent its PRBS5 period.
+     - Top bench row lv_rating: no figure at a corner where LOCK does not rise, so the row is open there.
+   * - DR26
+     - The replicas are single diodes, so a clip level follows its tap less one V_D, and the drivers
+       sit at a rail at the code ends.
+     - high
+     - Open: a replica of two devices does not fit within 1.08 V with its current source (design notes
+       3.12).
+     - Drivers bench driven from threshold_dac at both code ends, printing REP - TAP at every corner (row
+       driver_phase_margin, pending while a loop has no unity-gain crossing at a code end).
+   * - DR27
+     - The phase rows averaged both edge polarities, so dll_phase read within 10 ps while single edges
+       sat 56 to 65 ps off.
+     - high
+     - Every phase figure takes the worst single edge of either polarity; the switch and replica
+       flip-flops' output stages are skewed alike (design notes 4.14 and 4.16).
+     - dll_post and the top bench print phase_rising_ps and phase_falling_ps, and phase_error_ps is the
+       worst edge (rows dll_phase, dll_lock_time, dll_phase_extremes, dll_mismatch_phase,
+       dll_ramp_tracking); tests/test_timing.py covers the worst-edge pick in both orders.
+   * - DR28
+     - A 3.6 fF trim, fitted at typical, set the lock point.
+     - high
+     - The trim is gone. X passes a copy of the digitizer's inverter, as DRIVE does (design notes
+       4.17).
+     - Rows dll_phase at typical and dll_phase_extremes at slow and fast; the extracted core is not
+       drawn yet.
+   * - DR29
+     - The logic bridges swung to the nominal 1.2 V while the ramp case moved VDD.
+     - medium
+     - COARSE and PRESET reach the transistors through two inverters on VDD (design notes 4.15).
+     - Rows dll_ramp_tracking and dll_ramp_lock of the project's configuration.
+   * - DR30
+     - The narrowest window is the tank's whole swing, so the pulse energy is about 1 fJ.
+     - medium
+     - None for a row of the specification. Stacks in their own isolated well are a later step.
+     - None yet: the datasheet that is to print the pulse energy and output power is not written.
+   * - DR31
+     - With EN low for 200 ns after LOCK and no reset, LOCK never returned in the top bench.
+     - high
+     - Not built yet.
+     - None yet.
+   * - DR32
+     - With EN low, the supply still drew 1.03 to 1.10 mA.
+     - high
+     - Not built yet.
+     - None yet.
