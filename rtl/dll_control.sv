@@ -15,16 +15,19 @@ module dll_control (
 );
 
     // Four bit clocks with P activity hold sixteen P edges
-    localparam int RELEASE_CLOCKS = 4;
+    localparam int CHOICE_CLOCKS  = 4;
+    localparam int RELEASE_CLOCKS = 12;
     localparam int LOCK_READINGS  = 64;
     localparam int END_READINGS   = 64;
     localparam int P_LOSS_CLOCKS  = 2;
 
-    reg [2:0] active_count;
+    reg [3:0] active_count;
     reg [6:0] lead_count;
     reg [6:0] end_count;
     reg [1:0] idle_count;
     reg       released_before;
+    reg       last_lead;
+    reg       chosen;
 
     always @(posedge clk or negedge en) begin
         if (!en) begin
@@ -36,14 +39,29 @@ module dll_control (
             end_count       <= '0;
             idle_count      <= '0;
             released_before <= 1'b0;
+            last_lead       <= 1'b0;
+            chosen          <= 1'b0;
         end else if (preset) begin
 
             // Waiting for P, VCTL held at its preset
             active_count <= p_active ? active_count + 1'b1 : '0;
+            last_lead    <= lead;
+
+            // X alternates its polarity every bit clock, so the choice reads
+            // one clock of each. The step goes in only when both read lag,
+            // because a split reading lies at a window edge where either
+            // choice is in range. Every retry flips the step instead.
+            if (p_active && active_count == CHOICE_CLOCKS - 1 && !chosen) begin
+                coarse <= released_before ? !coarse : !(lead || last_lead);
+                chosen <= 1'b1;
+            end
+
+            // Release once the averaging filters have settled with the step
+            // in place: A runs high while P is absent, and releasing on that
+            // charge kicks VCTL by hundreds of picoseconds at slow.
             if (p_active && active_count == RELEASE_CLOCKS - 1) begin
-                // Lag puts the step in at the first release, every retry flips it
-                coarse          <= released_before ? !coarse : !lead;
                 released_before <= 1'b1;
+                chosen          <= 1'b0;
                 preset          <= 1'b0;
                 active_count    <= '0;
                 lead_count      <= '0;

@@ -51,6 +51,9 @@ module dll_control_tb;
     task automatic restart();
         @(negedge clk);
         en = 1'b0;
+        lead = 1'b0;
+        p_active = 1'b0;
+        at_end = 1'b0;
         #(PERIOD * 2);
         if ((^{coarse, preset, lock}) === 1'bx) begin
             failures++;
@@ -66,13 +69,17 @@ module dll_control_tb;
         // Reset
         restart();
 
-        // Release after four active clocks, lag puts the step in
+        // Step chosen after four active clocks, release after twelve
         step(1'b0, 1'b0, 1'b0, 3);
         expect_state("no release without P", 1'b0, 1'b1, 1'b0);
         step(1'b0, 1'b1, 1'b0, 3);
-        expect_state("no release after three active clocks", 1'b0, 1'b1, 1'b0);
+        expect_state("no choice after three active clocks", 1'b0, 1'b1, 1'b0);
         step(1'b0, 1'b1, 1'b0);
-        expect_state("release on lag: step in", 1'b1, 1'b0, 1'b0);
+        expect_state("lag puts the step in, VCTL still held", 1'b1, 1'b1, 1'b0);
+        step(1'b1, 1'b1, 1'b0, 7);
+        expect_state("no release after eleven active clocks", 1'b1, 1'b1, 1'b0);
+        step(1'b1, 1'b1, 1'b0);
+        expect_state("release after twelve active clocks", 1'b1, 1'b0, 1'b0);
 
         // Lock after 64 lead readings, not before
         step(1'b1, 1'b1, 1'b0, 63);
@@ -96,7 +103,9 @@ module dll_control_tb;
         step(1'b1, 1'b1, 1'b1);
         expect_state("retry after 64 end readings", 1'b1, 1'b1, 1'b0);
         step(1'b1, 1'b1, 1'b0, 4);
-        expect_state("retry flips the step out", 1'b0, 1'b0, 1'b0);
+        expect_state("retry flips the step out, VCTL still held", 1'b0, 1'b1, 1'b0);
+        step(1'b1, 1'b1, 1'b0, 8);
+        expect_state("retry releases after twelve active clocks", 1'b0, 1'b0, 1'b0);
         step(1'b1, 1'b1, 1'b0, 64);
         expect_state("lock after the retry", 1'b0, 1'b0, 1'b1);
 
@@ -108,15 +117,24 @@ module dll_control_tb;
         step(1'b1, 1'b0, 1'b0, 20);
         expect_state("no release while the tone is lost", 1'b0, 1'b1, 1'b0);
         step(1'b1, 1'b1, 1'b0, 4);
-        expect_state("tone back: retry flips the step in", 1'b1, 1'b0, 1'b0);
+        expect_state("tone back: retry flips the step in", 1'b1, 1'b1, 1'b0);
+
+        // P lost during the hold restarts the count but never flips the step twice
+        step(1'b1, 1'b1, 1'b0, 4);
+        step(1'b1, 1'b0, 1'b0);
+        expect_state("P lost during the hold keeps the preset", 1'b1, 1'b1, 1'b0);
+        step(1'b1, 1'b1, 1'b0, 11);
+        expect_state("no release after eleven clocks with P back", 1'b1, 1'b1, 1'b0);
+        step(1'b1, 1'b1, 1'b0);
+        expect_state("release with the step chosen once", 1'b1, 1'b0, 1'b0);
 
         // A stopped tone reads as lead, yet never locks
         step(1'b1, 1'b0, 1'b0, 70);
         expect_state("no lock without P", 1'b1, 1'b1, 1'b0);
 
-        // After reset the first release follows the sampler again: lead keeps the step out
+        // After reset the first choice follows the sampler again: lead keeps the step out
         restart();
-        step(1'b1, 1'b1, 1'b0, 4);
+        step(1'b1, 1'b1, 1'b0, 12);
         expect_state("release on lead: step out", 1'b0, 1'b0, 1'b0);
 
         // Reset in the middle of a lock
@@ -124,6 +142,18 @@ module dll_control_tb;
         expect_state("lock from the second start", 1'b0, 1'b0, 1'b1);
         restart();
         expect_state("EN low drops lock at once", 1'b0, 1'b1, 1'b0);
+
+        // One polarity reading lag is a window edge: the step stays out
+        step(1'b0, 1'b1, 1'b0, 2);
+        step(1'b1, 1'b1, 1'b0);
+        step(1'b0, 1'b1, 1'b0);
+        expect_state("split reading keeps the step out", 1'b0, 1'b1, 1'b0);
+        restart();
+        step(1'b1, 1'b1, 1'b0, 2);
+        step(1'b0, 1'b1, 1'b0, 2);
+        expect_state("two lag readings put the step in", 1'b1, 1'b1, 1'b0);
+        step(1'b1, 1'b1, 1'b0, 8);
+        expect_state("lead after the choice leaves the step in", 1'b1, 1'b0, 1'b0);
 
         $display("failures = %0d", failures);
         if (failures != 0)
