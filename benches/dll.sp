@@ -15,7 +15,9 @@ DLL lock from enable against the real tank current
 .param ramp           = 0
 .param tone_stop      = 0
 .param retry          = 0
-.param plain_ns       = {retry > 0.5 ? 1000 : 600}
+* At 1.08 V a second release must fit: 64 end readings, the preset hold and
+* 64 lead readings take about 700 ns after the first release.
+.param plain_ns       = {retry > 0.5 || vdd < 1.1 ? 1000 : 600}
 .param stop_ns        = {ramp > 0.5 ? 1550 : (tone_stop > 0.5 ? 1000 : plain_ns)}
 
 .param pi      = 3.14159265
