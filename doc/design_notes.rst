@@ -368,3 +368,46 @@ at slow settled at -15 ps. The sampler's tau_d grows with the gates at slow whil
 release moves with the slower X path, so the reading's window no longer covers the starting phases the
 plan gives it. This is open: the release needs a right first choice at slow, or the run must allow the
 second attempt.
+
+4.13 Release on the filters' start-up charge
+--------------------------------------------
+
+At slow P starts only about 75 ns after EN. Until then A stays high, FA charges to 0.78 V and FB to
+0.40 V (0.62 V and about 0.5 V at typical), and the equalizing device does not hold the two together. The
+release came four clocks after P appeared, while FA and FB were still decaying with their different time
+constants (10 and 15 ns), so the amplifier saw a false error of up to 59 mV and pulled VCTL from 0.68
+to 0.54 V within 10 ns. At slow's 3.2 ps/mV near the preset that is about 400 ps of delay, which carried a
+switch edge that started within 150 ps of T/4 across the tank current's rise into lag, and the loop ran
+to the end of its range (scratch probe run of the dll bench, schematic, slow, tank phase 0, FA, FB, X and
+P saved). A retry kicked VCTL the same way, because it released four clocks after the preset, before the
+filters had followed the new coarse choice.
+
+dll_control now chooses the coarse step at the fourth clock with P, from that clock's and the previous
+clock's readings (one of each X polarity, and the step goes in only when both read lag), keeps VCTL at its
+preset with the step in place for eight more clocks, and releases at the twelfth. A retry flips the step
+at its fourth clock and releases at its twelfth in the same way. The dll bench (schematic, slow, no
+mismatch) then released once and locked from tank phases 0 and 180 and from the worst start (40 degrees,
+1 us run), with LOCK at 402.7, 407.1 and 402.7 ns and mean phases of -20.0, -17.7 and -13.9 ps. Before,
+tank phase 0 released twice and ended 243 ps off, and tank phase 180 and the worst start did not lock
+(CI run). At typical and tank phase 0 LOCK moved from 342 to 376.5 ns, and the mean phase is -1.0 ps.
+
+4.14 Second release at slow from tank phase 90
+----------------------------------------------
+
+From tank phase 90 at slow the choice left the step out with P rising about 90 to 160 ps after X
+(estimated from the switch edges and P's 160 ps lag behind the tank current), at the bottom of the lead
+window, where the detector at slow still reads a whole period: VCTL ran to the low end, and the
+retry after 64 end readings flipped the step in and locked with LOCK at 787.4 ns (dll bench, schematic,
+slow, no mismatch, 1 us run). The window's lower edge at slow lies within the detector's dead zone, so
+the sampler's tau_d would have to grow at slow for this start to lock at the first release. The slow dll
+runs (1.08 V) now last 1 us so that a second release can lock within them.
+
+4.15 Ringing at slow after lock
+-------------------------------
+
+At slow VCTL does not settle after lock. It cycles by 14 mV (tank phase 0) to 20 mV (tank phase 90)
+with a period of about 62 ns, so the switch edges swing by 45 to 100 ps about their mean, and no slow
+run meets the 2 ps stop rule (dll bench, schematic, slow). The period (about 16 MHz) lies near the A
+filter's pole and far above the loop's crossover. Near the preset the line's gain at slow is 3.2 to 3.5 ps/mV,
+against 2.05 and 1.33 ps/mV at the two range ends where the loop bench places the amplifier
+(delay_line bench, slow), so the loop bench does not see the loop at its highest gain. This is open.
