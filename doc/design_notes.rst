@@ -387,11 +387,11 @@ clock's readings (one of each X polarity, and the step goes in only when both re
 preset with the step in place for eight more clocks, and releases at the twelfth. A retry flips the step
 at its fourth clock and releases at its twelfth in the same way. The dll bench (schematic, slow) then
 released once and locked from tank phases 0, 180 and 270, from the worst start (40 degrees) and in the
-first fixed-seed mismatch sample, with LOCK at 402.7, 407.1, 411.5, 402.7 and 407.1 ns and mean phases
-of -20.0, -17.7, +15.8, -13.9 and +6.1 ps. Before, tank phase 0 released twice and ended 243 ps off,
-and tank phase 180 and the worst start did not lock (CI run). At typical and tank phase 0 LOCK moved from
-342 to 376.5 ns with a mean phase of -1.0 ps, and at fast and tank phase 0 LOCK rose at 359.0 ns with a
-mean of -3.6 ps.
+first two fixed-seed mismatch samples, with LOCK at 402.7, 407.1, 411.5, 402.7, 407.1 and 402.7 ns and
+mean phases of -20.0, -17.7, +15.8, -13.9, +6.1 and -15.6 ps. Before, tank phase 0 released twice and
+ended 243 ps off, and tank phase 180 and the worst start did not lock (CI run). At typical LOCK moved from
+342 to 376.5 ns at tank phase 0 and from 347 to 376.5 ns at tank phase 270, with mean phases of -1.0 and
+-9.5 ps, and at fast and tank phase 0 LOCK rose at 359.0 ns with a mean of -3.6 ps.
 
 4.14 Second release at slow from tank phase 90
 ----------------------------------------------
@@ -410,8 +410,8 @@ runs (1.08 V) now last 1 us so that a second release can lock within them.
 At slow VCTL does not settle after lock. It cycles by 14 mV (tank phase 0) to 20 mV (tank phase 90)
 with a period of about 62 ns, so the switch edges swing by 45 to 100 ps about their mean. With the
 polarity split of section 4.9 (about 120 ps at slow) the worst single edge of the last 20 bit clocks is
-88 to 183 ps off T/4 in every slow run above, against the 60 ps of the mismatch row (dll bench,
-schematic, slow). The period (about 16 MHz) lies near the A filter's pole and far above the loop's
+88 to 183 ps off T/4 in every slow run above (128 and 155 ps in the two mismatch samples), against
+the 60 ps of the mismatch row (dll bench, schematic, slow). The period (about 16 MHz) lies near the A filter's pole and far above the loop's
 crossover. Near the preset the line's gain at slow is 3.2 to 3.5 ps/mV, against 2.05 and 1.33 ps/mV at
 the two range ends where the loop bench places the amplifier (delay_line bench, slow), so the loop bench
 does not see the loop at its highest gain. This is open.
