@@ -389,9 +389,9 @@ at its fourth clock and releases at its twelfth in the same way. The dll bench (
 released once and locked from tank phases 0, 180 and 270, from the worst start (40 degrees) and in the
 first two fixed-seed mismatch samples, with LOCK at 402.7, 407.1, 411.5, 402.7, 407.1 and 402.7 ns and
 mean phases of -20.0, -17.7, +15.8, -13.9, +6.1 and -15.6 ps. Before, tank phase 0 released twice and
-ended 243 ps off, and tank phase 180 and the worst start did not lock (CI run). At typical LOCK moved from
-342 to 376.5 ns at tank phase 0 and from 347 to 376.5 ns at tank phase 270, with mean phases of -1.0 and
--9.5 ps, and at fast and tank phase 0 LOCK rose at 359.0 ns with a mean of -3.6 ps.
+ended 243 ps off, and tank phase 180 and the worst start did not lock (CI run). At typical LOCK, which rose at
+342 to 347 ns over the four tank phases (CI run), rises at 376.5 ns at tank phases 0 and 270, with mean
+phases of -1.0 and -9.5 ps, and at fast and tank phase 0 LOCK rose at 359.0 ns with a mean of -3.6 ps.
 
 4.14 Second release at slow from tank phase 90
 ----------------------------------------------
