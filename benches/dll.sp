@@ -15,6 +15,10 @@ DLL lock from enable against the real tank current
 .param ramp           = 0
 .param tone_stop      = 0
 .param retry          = 0
+* A second release takes about 700 ns after the first: 64 end readings, the
+* preset hold and 64 lead readings. Only the retry case runs that long, because
+* the slow runs ring and never meet the stop rule (design notes 4.21), so 1 us
+* at every slow run would double the CI's dll minutes.
 .param plain_ns       = {retry > 0.5 ? 1000 : 600}
 .param stop_ns        = {ramp > 0.5 ? 1550 : (tone_stop > 0.5 ? 1000 : plain_ns)}
 

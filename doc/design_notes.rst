@@ -639,3 +639,50 @@ about -120 and +230 ps with a period of 150 to 200 ns until the run ends at 600 
 A scratch run with the new data_path and the old phase_detector read the first coarse choice wrong,
 released twice and did not lock, so the two changes were not told apart. The cause is open. The loop
 bench at slow and the mismatch samples were not run on the changes.
+
+4.19 Release on the filters' start-up charge
+--------------------------------------------
+
+At slow P starts only about 75 ns after EN. Until then A stays high, FA charges to 0.78 V and FB to
+0.40 V (0.62 V and about 0.5 V at typical), and the equalizing device does not hold the two together. The
+release came four clocks after P appeared, while FA and FB were still decaying with their different time
+constants (10 and 15 ns), so the amplifier saw a false error of up to 59 mV and pulled VCTL from 0.68
+to 0.54 V within 10 ns. At slow's 3.2 ps/mV near the preset that is about 400 ps of delay, which carried a
+switch edge that started within 150 ps of T/4 across the tank current's rise into lag, and the loop ran
+to the end of its range (scratch probe run of the dll bench, schematic, slow, tank phase 0, FA, FB, X and
+P saved). A retry kicked VCTL the same way, because it released four clocks after the preset, before the
+filters had followed the new coarse choice.
+
+dll_control now chooses the coarse step at the fourth clock with P, from that clock's and the previous
+clock's readings (one of each X polarity, and the step goes in only when both read lag), keeps VCTL at its
+preset with the step in place for eight more clocks, and releases at the twelfth. A retry flips the step
+at its fourth clock and releases at its twelfth in the same way. The dll bench (schematic, slow) then
+released once and locked from tank phases 0, 180 and 270, from the worst start (40 degrees) and in the
+first two fixed-seed mismatch samples, with LOCK at 402.7, 407.1, 411.5, 402.7, 407.1 and 402.7 ns and
+mean phases of -20.0, -17.7, +15.8, -13.9, +6.1 and -15.6 ps. Before, tank phase 0 released twice and
+ended 243 ps off, and tank phase 180 and the worst start did not lock (CI run). At typical LOCK, which rose at
+342 to 347 ns over the four tank phases (CI run), rises at 376.5 ns at tank phases 0 and 270, with mean
+phases of -1.0 and -9.5 ps, and at fast and tank phase 0 LOCK rose at 359.0 ns with a mean of -3.6 ps.
+
+4.20 Second release at slow from tank phase 90
+----------------------------------------------
+
+From tank phase 90 at slow the choice left the step out with P rising about 90 to 160 ps after X
+(estimated from the switch edges and P's 160 ps lag behind the tank current), at the bottom of the lead
+window, where the detector at slow still reads a whole period: VCTL ran to the low end, and the retry
+after 64 end readings flipped the step in and locked with LOCK at 787.4 ns and a mean phase of -10.1 ps
+(dll bench, schematic, slow, no mismatch, 1 us run). The window's lower edge at slow lies within the detector's dead zone, so
+the sampler's tau_d would have to grow at slow for this start to lock at the first release. The slow dll
+runs (1.08 V) now last 1 us so that a second release can lock within them.
+
+4.21 Ringing at slow after lock
+-------------------------------
+
+At slow VCTL does not settle after lock. It cycles by 14 mV (tank phase 0) to 20 mV (tank phase 90)
+with a period of about 62 ns, so the switch edges swing by 45 to 100 ps about their mean. With the
+polarity split of section 4.9 (about 120 ps at slow) the worst single edge of the last 20 bit clocks is
+88 to 183 ps off T/4 in every slow run above (128 and 155 ps in the two mismatch samples), against
+the 60 ps of the mismatch row (dll bench, schematic, slow). The period (about 16 MHz) lies near the A filter's pole and far above the loop's
+crossover. Near the preset the line's gain at slow is 3.2 to 3.5 ps/mV, against 2.05 and 1.33 ps/mV at
+the two range ends where the loop bench places the amplifier (delay_line bench, slow), so the loop bench
+does not see the loop at its highest gain. This is open.
