@@ -24,7 +24,7 @@ integrate = getattr(np, "trapezoid", None) or np.trapz
 # Bench conditions
 # ------------------------------------------------------------------------------
 T_ENABLE = 5e-9
-T_STOP = 560e-9
+T_STOP = 600e-9
 RF_AMPLITUDE = 0.4            # 50 ohm source, open-circuit peak
 MAX_LAG = 8                   # launch to switch is about two bit clocks
 ONES_BITS = 8                 # all-ones stretch after the PRBS5 period
