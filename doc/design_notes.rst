@@ -673,7 +673,8 @@ window, where the detector at slow still reads a whole period: VCTL ran to the l
 after 64 end readings flipped the step in and locked with LOCK at 787.4 ns and a mean phase of -10.1 ps
 (dll bench, schematic, slow, no mismatch, 1 us run). The window's lower edge at slow lies within the detector's dead zone, so
 the sampler's tau_d would have to grow at slow for this start to lock at the first release. The slow dll
-runs (1.08 V) now last 1 us so that a second release can lock within them.
+runs of CI stay at 600 ns, because they ring and never meet the stop rule (section 4.21) and 1 us at every
+slow run would double the CI's dll minutes, so this start is still counted as unlocked there.
 
 4.21 Ringing at slow after lock
 -------------------------------
@@ -686,3 +687,18 @@ the 60 ps of the mismatch row (dll bench, schematic, slow). The period (about 16
 crossover. Near the preset the line's gain at slow is 3.2 to 3.5 ps/mV, against 2.05 and 1.33 ps/mV at
 the two range ends where the loop bench places the amplifier (delay_line bench, slow), so the loop bench
 does not see the loop at its highest gain. This is open.
+
+4.22 No lock in the top bench at fast
+-------------------------------------
+
+The top bench at fast never raised LOCK, although the dll bench locked at fast from all four tank phases.
+A scratch copy of the top bench at fast with the DLL's nodes saved (reltol 1e-3, schematic, before the
+changes of sections 4.16 to 4.19) showed why. The first release at 49 ns read lag and put the coarse step
+in, VCTL then ran to the top of its range (0.947 V) by 140 ns, and the X edge still led the tank current
+by 106 to 130 ps less than T/4. After 64 readings at the range end the release was repeated at 416 ns
+with the step out, and the error fell from +134 ps to +2.6 ps by 540 ns, when the 560 ns run ended. The
+top bench's tone and clock give a starting phase that the dll bench's four phases do not, and from it
+the fine range below the preset (298 ps at fast, section 4.6) is too short for the first choice. The
+second release would have locked about 60 ns after the run's end. The fine range below the preset is
+still short at typical and fast (368 and 298 ps, sections 4.6 and 4.10), so this stays open, and the top bench now runs to 600 ns
+because the held release of section 4.19 raises LOCK about 31 ns later.
