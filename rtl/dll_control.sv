@@ -14,7 +14,7 @@ module dll_control (
     output reg  lock
 );
 
-    // Four bit clocks with P activity hold sixteen P edges
+    // Bit clocks with P activity before the coarse choice and the release
     localparam int CHOICE_CLOCKS  = 4;
     localparam int RELEASE_CLOCKS = 12;
     localparam int LOCK_READINGS  = 64;
