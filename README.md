@@ -28,39 +28,44 @@ RF_IN --> preamp --> pa --TANK==[L_pa]==[L_t C_t]==CLIP--> clipper --C_hp--> ANT
 
 ## 2. Results
 
-The table below holds the figures of the latest runs, all on the schematic (xschem leaf netlists and the
-hand-written levels, no layout). The top bench's rows are printed by `signoff run signoff/wetpulse.toml`
-and the pulse-path rows by `signoff run signoff/wetpulse_cases.toml`; each row's unmet figure stands in
-`signoff/pending` with its reason.
+The table below holds the figures of the CI run of `.ci/run` on a fresh clone of this tree (91 minutes
+for the specification's configuration on 8 cores; schematic:
+xschem leaf netlists and the hand-written levels, no layout yet). The rows of the specification are
+printed by `signoff run signoff/wetpulse.toml` and the project's own rows by
+`signoff run signoff/wetpulse_cases.toml`. Every phase figure is the worst single switch edge of either
+polarity. Each unmet figure stands in `signoff/pending` with its reason.
 
-| Row | Limit | Figure at typical | Status |
-|---|---|---|---|
-| Bit errors, one PRBS5 period after LOCK (typical) | 0 | 0 (LOCK at 354.6 ns) | met |
-| On/off ratio, weakest 1 over strongest 0 (typical) | at least 20 dB | 27.6 dB | met |
-| Bit errors and on/off at every corner | as above | 0 errors and 22.8 dB at slow; LOCK never rises in the top bench at fast | open |
-| 3 to 5 GHz energy fraction | at least 0.5 | 0.080 | open |
-| Highest sg13_lv terminal voltage in the clipper | at most 1.65 V | 1.36 V (1.52 V slow, 1.34 V fast) | met |
-| Supply power, all ones after LOCK | at most 6 mW | 4.09 mW | met |
-| In-band efficiency (stretch) | at least 15% | 0.0024% | printed |
-| DLL static phase, worst single edge, four tank phases | within 40 ps of T/4 | 16.4, 7.2, 11.3 and 7.6 ps | met |
-| DLL lock time, four tank phases | 400 ns, every edge within 40 ps | 221.8, 177.9, 142.6 and 177.3 ns (LOCK at 337 to 342 ns) | met |
-| DLL mismatch, 20 samples at slow | lock, 60 ps | 4 of 20 lock | open |
-| Error amplifier phase margin | at least 45 degrees | 50.4 degrees (67.9 slow, 47.0 fast) | met |
-| Reference driver phase margin | at least 45 degrees | 79.5 degrees (78.6 slow, 81.8 fast) | met |
-| Start-up of self-biased blocks | at least 0.5 | 0.97 to 1.00 at the three corners | met |
-| Calibration, model, logic flow | | not built | open |
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| Bit errors, one PRBS5 period after LOCK | 0 | 0 | 0 | 31 (LOCK never rises) | open at fast |
+| On/off ratio, weakest 1 over strongest 0 | at least 20 dB | 24.85 dB | 21.73 dB | none | open at fast |
+| 3 to 5 GHz energy fraction | at least 0.5 | 0.057 | 0.074 | none | out of reach |
+| Highest sg13_lv terminal voltage in the clipper | at most 1.65 V | 1.36 V | 1.52 V | none | open at fast |
+| PA's sg13_hv terminal voltage (printed) | below 3.3 V | 3.18 V | 2.10 V | none | printed |
+| Supply power, all ones after LOCK | at most 6 mW | 4.08 mW | | | met |
+| In-band efficiency (stretch) | at least 15% | 0.0012% | | | printed |
+| DLL phase, four tank phases | within 40 ps of T/4 | 15.7, 6.2, 12.6 and 6.5 ps | 68.4, 321.7 (no lock), 114.2 and 222.0 ps | 8.0, -43.0, -8.8 and -48.1 ps | met at typical |
+| DLL lock time, four tank phases | at most 400 ns | 239, 152, 186 and 151 ns | | | met |
+| DLL mismatch, 20 samples at slow | all lock within 60 ps | | all 20 lock; 19 of 20 outside 60 ps, -161.6 to +200.8 ps | | open |
+| Error amplifier phase margin | at least 45 degrees | 51.6 | 68.3 | 47.3 | met |
+| Reference driver phase margin | at least 45 degrees | none | none | none | open |
+| Start-up of self-biased blocks | at least 0.5 | 0.97 | 0.97 | 1.00 | met |
+| Calibration, model, logic flow | | not built | | | open |
 
-All figures except the two DLL rows at typical come from the CI run of `.ci/run` on a fresh clone of an
-earlier tree (schematic, 51 minutes on 8 cores). The two DLL rows come from single runs of the dll bench
-at typical, one for each tank phase (`signoff sim`, schematic), after the switch edges were skewed and
-the lock point's trim was replaced by a copy of the digitizer (design notes 4.16 and 4.17). The top bench
-and the mismatch rows were not rerun on that change. At slow the first coarse choice is often wrong
-(design notes 4.12). Before the change, the switch led the tank current by 312 ps (median of its edges)
-in the top bench at typical.
+The typical and slow columns of the first rows come from the top bench, whose LOCK rose 376.5 ns after
+EN at typical and 402.7 ns at slow. The DLL rows at typical are the tank phases 0, 90, 180 and 270 of the
+dll bench, and the slow and fast columns of the DLL phase row are the project's own runs at the same four
+phases. In the top bench at typical the switch closes 289.1 to 297.4 ps and opens 270.3 to 276.9 ps ahead
+of the tank current's rising zero crossing. At slow the loop rings after lock (design notes 4.21), so
+single edges swing far beyond the mean, and at fast the top bench's starting phase runs the fine range
+out before the second release can lock (design notes 4.22). The PA's rating at slow process, 0 °C and
+1.32 V with EN edges reaches 4.26 to 4.35 V on the pulse bench, and TANK falls to -0.67 V in the top
+bench at typical, which forward-biases the PA's drain junction (design notes 3.11).
 
 The top bench takes its two threshold codes from the recorded code sweep in `benches/codes.csv`
 (`make codes`, the pair of the largest pulse energy on the pulse bench over a 4 by 4 grid at each corner),
-not from calibration, which is not built yet. It says so in its output.
+not from calibration, which is not built yet. It says so in its output. The sweep was recorded before
+the clipper's cascode bias of design notes 3.10 and was not run again.
 
 ## 3. Leaf cells
 
@@ -71,7 +76,7 @@ below come from the netlists (`python3 -m wetpulse.netlists`).
 | Cell | MOS |
 |---|---|
 | bias | 20 |
-| clipper | 21 |
+| clipper | 24 |
 | comparator | 16 |
 | data_path | 66 |
 | delay_line | 46 |
@@ -84,9 +89,10 @@ below come from the netlists (`python3 -m wetpulse.netlists`).
 | vref_high | 12 |
 | vref_low | 11 |
 | vref_switch | 9 |
-| wetpulse (top level) | 572 |
+| wetpulse (top level) | 583 |
 
-The top level counts the DLL level's LOCK buffer (4 MOS) besides its leaves, and stays under the
+The top level counts the DLL level's LOCK buffer and the buffers of its logic bridges (12 MOS) besides
+its leaves, and stays under the
 ceiling of 600 MOS that keeps the top bench within its run time.
 
 ## 4. Use
@@ -102,6 +108,12 @@ corner:
 ```
 python3 -m pip install -r requirements.txt && make top
 ```
+
+It prints the codes it used and then the bench's figures (bit errors, on/off ratio, band fraction,
+ratings, power, efficiency and the switch's lead for each polarity), followed by one line for each row
+of the specification that the top bench holds. A row that is met reads "met", a missed row reads
+"missed" with its figure and limit, and a row without a figure reads "not measured" with the reason.
+`make top` then ends with an error, as does any `make` target of a single bench with a missed row.
 
 The tests:
 
