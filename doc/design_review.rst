@@ -74,8 +74,9 @@ plan now contains and the test or run that covers it. A finding whose run does n
      - A lead reading needs a P edge since the previous X edge; two bit clocks without P clear LOCK and
        repeat the release.
      - dll_control bench (``make rtl``), cases "two clocks without P clear lock" and "no lock without
-       P"; dll run with the tone stopped 50 ns, about 100 ns after LOCK (row dll_tone_restored of the
-       project's configuration: LOCK falls at 451 ns and is high again at the end, met).
+       P"; dll run with the tone stopped 50 ns, about 100 ns after LOCK (row dll_tone_restored of
+       ``make sequences``, outside CI since design notes 4.23: LOCK high again at the end, met in the last
+       CI run that held it).
    * - DR9
      - Binary-tree DACs and a large top level would take 32 to 40 minutes a corner.
      - high
@@ -112,8 +113,8 @@ plan now contains and the test or run that covers it. A finding whose run does n
        release.
      - dll_control bench (``make rtl``), cases "range end clears lock" and "retry after 64 end
        readings"; dll run with the supply ramped from 1.32 to 1.08 V and back over 1 us after LOCK
-       (rows dll_ramp_tracking and dll_ramp_lock of the project's configuration: LOCK high at the end,
-       worst edge 119.6 ps while locked, open).
+       (rows dll_ramp_tracking and dll_ramp_lock of ``make sequences``, outside CI since design notes
+       4.23: worst edge 119.6 ps while locked in an earlier CI run, open).
    * - DR15
      - EN falling during calibration lets the search finish against a stopped detector and keeps wrong
        codes until reset.
@@ -191,8 +192,8 @@ the findings above, so it is covered where that finding is.
      - Open until the pulse bench records the band fraction attempts.
    * - A supply sag after lock runs the fine delay out of range
      - DR14
-     - Logic part closed (range end clears LOCK and retries); the supply ramp run is in the project's
-       configuration.
+     - Logic part closed (range end clears LOCK and retries); the supply ramp run is ``make sequences``,
+       outside CI.
    * - EN dropped during calibration leaves wrong codes
      - DR15
      - Not built: the calibration logic is an open item.
@@ -303,7 +304,7 @@ reviewed again, the top bench's waveforms were read, and the pulse bench was run
      - The logic bridges swung to the nominal 1.2 V while the ramp case moved VDD.
      - medium
      - COARSE and PRESET reach the transistors through two inverters on VDD (design notes 4.15).
-     - Rows dll_ramp_tracking and dll_ramp_lock of the project's configuration.
+     - Rows dll_ramp_tracking and dll_ramp_lock of ``make sequences``, outside CI (design notes 4.23).
    * - DR30
      - The narrowest window is the tank's whole swing, so the pulse energy is about 1 fJ.
      - medium

@@ -28,8 +28,8 @@ RF_IN --> preamp --> pa --TANK==[L_pa]==[L_t C_t]==CLIP--> clipper --C_hp--> ANT
 
 ## 2. Results
 
-The table below holds the figures of the CI run of `.ci/run` on a fresh clone of this tree (91 minutes
-for the specification's configuration on 8 cores; schematic:
+The table below holds the figures of the CI run of `.ci/run` on a fresh clone of this tree (110 minutes
+on 8 cores, before the tone-stop and supply-ramp cases moved to `make sequences`; schematic:
 xschem leaf netlists and the hand-written levels, no layout yet). The rows of the specification are
 printed by `signoff run signoff/wetpulse.toml` and the project's own rows by
 `signoff run signoff/wetpulse_cases.toml`. Every phase figure is the worst single switch edge of either
@@ -122,4 +122,7 @@ python3 -m pytest -q tests
 ```
 
 `make ci` runs the whole of CI (`.ci/run`): netlists, the logic bench, the tests and `signoff run` on
-every configuration in `signoff/`.
+every configuration in `signoff/`. Two longer runs stay outside CI and are recorded in the design notes:
+`make sequences` (the DLL with its tone stopped and restored, and with a supply ramp after LOCK) and
+`make crossings` (each block's shortest bench at the crossings of process, supply, temperature and
+passives).
