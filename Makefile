@@ -13,7 +13,7 @@ DESIGN     := pulse dac peak delay_line
 CASES      := signoff/wetpulse_cases.toml
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists rtl codes crossings sequences test ci clean $(BENCHES) $(DESIGN)
+.PHONY: all netlists rtl codes crossings test ci clean $(BENCHES) $(DESIGN)
 
 all: netlists rtl
 
@@ -61,10 +61,6 @@ crossings: netlists rtl
 	signoff sim crossings/wetpulse_crossings.toml dac peak drivers startup pulse delay_line loop dll \
 	    --corner $(CROSSINGS) -j $(JOBS) --out $(BUILD)/crossings
 	@cat $(BUILD)/crossings/spec/table.md
-
-# The DLL's tone-stop and supply-ramp cases, outside CI
-sequences: netlists rtl
-	signoff sim sequences/wetpulse_sequences.toml dll --corner typical -j $(JOBS) --out $(BUILD)/sequences
 
 test:
 	python3 -m pytest -q tests

@@ -15,19 +15,15 @@ DLL lock from enable against the real tank current
 .param ramp           = 0
 .param tone_stop      = 0
 .param retry          = 0
-* A second release takes about 700 ns after the first: 64 end readings, the
-* preset hold and 64 lead readings. Only the retry case runs that long, because
-* the slow runs ring and never meet the stop rule (design notes 4.21), so 1 us
-* at every slow run would double the CI's dll minutes.
+* A second release takes about 500 ns after the first: 64 end readings, the
+* preset hold and the lock readings, so only the retry case runs to 1 us.
 .param plain_ns       = {retry > 0.5 ? 1000 : 600}
-.param stop_ns        = {ramp > 0.5 ? 1550 : (tone_stop > 0.5 ? 1000 : plain_ns)}
+.param stop_ns        = {ramp > 0.5 ? 1200 : (tone_stop > 0.5 ? 1000 : plain_ns)}
 
 .param pi      = 3.14159265
 .param f0      = 915e6
 .param t_bit   = 4.3716n
 .param t_en    = 5n
-.param t_event = 450n
-.param tone_gap = 50n
 .param l_pa    = 150n
 .param l_t     = 68n
 .param l_hp    = 2n
@@ -35,9 +31,22 @@ DLL lock from enable against the real tank current
 * ------------------------------------------------------------------------------
 * Supply, enable and bias currents
 * ------------------------------------------------------------------------------
+* Sequence clock: SEQ ramps from 0 to 1 V over t_seq once LOCK first rises,
+* and runs on if LOCK falls, so the supply ramp and the tone stop start at LOCK.
+.param t_seq   = {ramp > 0.5 ? 600n : 1u}
+.param i_seq   = {1p / t_seq}
+.param half    = {vdd / 2}
+cseq seq 0 1p
+rseq seq 0 1e12
+bseq 0 seq i = ((v(lock) > {half} || v(seq) > 1e-3) && v(seq) < 1) ? {i_seq} : 0
+
+* Supply ramp from 1.32 to 1.08 V over 240 ns and back over 240 ns. Expressions
+* in braces stay single parameters: ngspice misreads a brace holding a ternary
+* inside a B source's expression.
 .param v_start = {ramp > 0.5 ? 1.32 : vdd}
 .param v_low   = {ramp > 0.5 ? 1.08 : vdd}
-vdd  vdd 0 pwl(0 {v_start} {t_event} {v_start} {t_event + 500n} {v_low} {t_event + 1u} {v_start})
+.param v_sag   = {v_start - v_low}
+bvdd vdd 0 v = {v_start} - {v_sag} * max(0, min(v(seq) / 0.4, (0.8 - v(seq)) / 0.4))
 ven  en_src 0 pwl(0 0 {t_en} 0 {t_en + 100p} {vdd})
 ren  en_src en 50
 
@@ -57,12 +66,12 @@ cvs  iref_s  0 1p
 * ------------------------------------------------------------------------------
 * Tone, bit clock and data
 * ------------------------------------------------------------------------------
-* The tone's phase is taken against BIT_CLK. tone_stop removes it for tone_gap
-* from t_event, about 100 ns after LOCK at typical.
-.param tone_off = {tone_stop > 0.5 ? t_event : 1}
-vrfon rfon 0 pwl(0 0 {start_ns * 1n + 1p} 0 {start_ns * 1n + 1n} 1 {tone_off} 1 {tone_off + 1n} 0
-+ {tone_off + tone_gap} 0 {tone_off + tone_gap + 1n} 1)
-brf  rfs 0 v = 0.4 * sin(2 * pi * f0 * time + {tank_phase_deg} * pi / 180) * v(rfon)
+* The tone's phase is taken against BIT_CLK. tone_stop removes it for 50 ns
+* from 20 ns after LOCK, with 1 ns edges.
+vrfon rfon 0 pwl(0 0 {start_ns * 1n + 1p} 0 {start_ns * 1n + 1n} 1)
+.param gap_on  = {tone_stop > 0.5 ? 1 : 0}
+bgap gap 0 v = {gap_on} * (1 - min(1, max(0, (0.02 - v(seq)) / 1e-3)) - min(1, max(0, (v(seq) - 0.07) / 1e-3)))
+brf  rfs 0 v = 0.4 * sin(2 * pi * f0 * time + {tank_phase_deg} * pi / 180) * v(rfon) * (1 - v(gap))
 rrf  rfs rf_in 50
 crf  rf_in 0 100f
 
@@ -115,37 +124,65 @@ xvs  vdd 0 en iref_s lo_l vref_s vref_s vref_switch
 xdll vdd 0 en idly ipd clk drive data sw lock dll
 
 .csparam stop_ns    = {stop_ns}
-.csparam half       = {vdd / 2}
-.csparam early_stop = {ramp < 0.5 && tone_stop < 0.5 ? 1 : 0}
+.csparam half       = {half}
+.csparam ramp       = {ramp}
+.csparam tone_stop  = {tone_stop}
 
 .control
 set num_threads=1
 set wr_singlescale
-save i(vit) v(xclip.gate) v(lock) v(xdll.vctl) v(xdll.coarse) v(xdll.preset)
+save i(vit) v(xclip.gate) v(lock) v(xdll.vctl) v(xdll.coarse) v(xdll.preset) v(seq)
 let t_stop = stop_ns * 1e-9
 
 let t_bit  = 4.3716e-9
 let change = 1
 let settled = 0
 
-* A plain run stops at LOCK, then runs on 20 bit clocks at a time until the
-* phase has moved by less than 2 ps over the last 20, within stop_ns: VCTL's
-* mean over those 20 bit clocks within 1 mV of the 20 before, at the fine
-* section's highest gain of 2 ps/mV (delay_line bench, typical).
-if early_stop > 0.5
-  stop when v(lock) > $&half
-end
+* Every run first stops at LOCK.
+stop when v(lock) > $&half
 tran 5p $&t_stop 0 20p
 let t_now = time[length(time) - 1]
+
+* The ramp runs to the end of its sequence. The tone stop waits for the tone
+* to come back and for LOCK to rise again, then settles as a plain run does.
+if ramp > 0.5
+  if t_now < t_stop - 1e-12
+    delete all
+    stop when v(seq) > 0.999
+    resume
+  end
+end
+if tone_stop > 0.5
+  if t_now < t_stop - 1e-12
+    delete all
+    stop when v(seq) > 0.08
+    resume
+    let t_now = time[length(time) - 1]
+    if t_now < t_stop - 1e-12
+      delete all
+      stop when v(lock) > $&half
+      resume
+    end
+  end
+end
+let t_now = time[length(time) - 1]
+
+* Then 20 bit clocks at a time until the phase has moved by less than 2 ps
+* over the last 20, within stop_ns: VCTL's mean over those 20 bit clocks
+* within 0.5 mV of the 20 before, at the fine section's highest gain of
+* 4.2 ps/mV (delay_line bench, slow).
 let k = 0
 while k < 10
+  if ramp > 0.5
+    break
+  end
   if t_now > t_stop - 1e-12
     break
   end
   let t_from = t_now - 20 * t_bit
   meas tran vctl_mean avg v(xdll.vctl) from=$&t_from to=$&t_now
   if k > 0
-    let change = abs(vctl_mean - vctl_prev) * 2e-9
+    let change = abs(vctl_mean - vctl_prev) * 4.2e-9
     if change < 2e-12
       let settled = 1
       break
@@ -162,11 +199,9 @@ while k < 10
   let t_now = time[length(time) - 1]
   let k = k + 1
 end
-if early_stop > 0.5
-  let change_ps = change * 1e12
-  echo "settle_change_ps = $&change_ps"
-  echo "settled = $&settled"
-end
-wrdata dll.txt i(vit) v(xclip.gate) v(lock) v(xdll.vctl) v(xdll.coarse) v(xdll.preset)
+let change_ps = change * 1e12
+echo "settle_change_ps = $&change_ps"
+echo "settled = $&settled"
+wrdata dll.txt i(vit) v(xclip.gate) v(lock) v(xdll.vctl) v(xdll.coarse) v(xdll.preset) v(seq)
 .endc
 .end

@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wetpulse.records import load_wrdata, zero_crossings  # noqa: E402
 from wetpulse.timing import lock_time, phase_error, polarity_errors, switch_lead, tank_rises  # noqa: E402
 
-COLUMNS = 6
+COLUMNS = 7
 BIT = 4.3716e-9
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -30,7 +30,7 @@ def deck_parameters(deck):
                                   deck.read_text()):
         scale = SUFFIX.get(value[-1], 1.0)
         found[name.lower()] = float(value.rstrip("fpnum")) * scale
-    for name in ("t_en", "t_event", "vdd", "ramp"):
+    for name in ("t_en", "vdd", "ramp"):
         if name not in found:
             raise ValueError(f"{deck} sets no plain .param {name}")
     return found
@@ -39,7 +39,7 @@ def deck_parameters(deck):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     params = deck_parameters(folder / "run.sp")
-    t, (tank, gate, lock, vctl, coarse, preset) = load_wrdata(folder / "dll.txt", COLUMNS, single_scale=True)
+    t, (tank, gate, lock, vctl, coarse, preset, _) = load_wrdata(folder / "dll.txt", COLUMNS, single_scale=True)
     half = params["vdd"] / 2
 
     # LOCK and the loop's state at the end
@@ -76,10 +76,12 @@ def main():
     print(f"phase_spread_ps = {np.ptp(errors[last]) * 1e12:.2f}")
     print(f"phase_change_ps = {abs(errors[final].mean() - errors[middle].mean()) * 1e12:.2f}")
 
-    # Supply ramp: the worst error of the edges during and after the ramp at
-    # which LOCK is high; LOCK may fall instead, but must be high at the end.
-    if params["ramp"] > 0.5:
-        during = leads.times > params["t_event"]
+    # Supply ramp, from the first LOCK on: the worst error of the edges at which
+    # LOCK is high; LOCK may fall instead, but must be high at the end.
+    if params["ramp"] > 0.5 and not rises.size:
+        print("dll_post: no ramp error: LOCK never rose, so the ramp never started")
+    elif params["ramp"] > 0.5:
+        during = leads.times > rises[0]
         high = np.interp(leads.times, t, lock) > half
         flagged = during & high
         if flagged.any():

@@ -715,3 +715,45 @@ configuration failed on dll_ramp_lock. The tone-stop and supply-ramp cases now r
 off the project's configuration. In the same CI run the tone-stop case locked again after a second
 release, with LOCK high at the end, a worst edge of -7.6 ps and every edge within 40 ps from 583.6 ns
 after EN (dll bench, schematic, typical).
+
+4.24 Release without settling
+-----------------------------
+
+The release waited twelve clocks with P because A ran high while P was absent and FA charged to 0.78 V
+(section 4.19), so LOCK came a fixed 76 bit clocks after P, at 376.5 ns at typical. A is now held low
+while PRESET is high (a PMOS in series with A's output PMOS and an NMOS across its output NMOS, both on
+PRESET), so FA rests with FB through the equalizing device instead of charging. FB's capacitor went
+from 0.98 to 0.65 pF, which gives FB the 10 ns of FA (15 kohm of the divider against FA's 10 kohm).
+Both filters then start from one voltage with one time constant, and their difference after the
+release is the true error, filtered. B's driver carries the same two devices, one always on and one
+always off, so that A's and B's pulses see equal drivers. dll_control releases two clocks after the
+coarse choice, at the sixth clock with P, and raises LOCK after 40 lead readings, about three time
+constants of the loop at its lowest gain; a retry comes after 32 end readings instead of 64.
+
+A first run without B's matching devices (dll bench, schematic, typical, tank phase 0) raised LOCK at
+240.96 ns against 376.5 ns before, with the edges inside 40 ps from 213.09 ns, but both polarities sat
+about 12 ps further from T/4 than before (worst edge 28.08 ps, rising 28.08, falling 24.82), because
+A's output stage had gained the series PMOS and B's had not.
+
+4.25 Sequence cases back in CI
+------------------------------
+
+The tone-stop and supply-ramp cases left CI (section 4.23) because each ran 1 to 1.55 us from a fixed
+time. Both now start at LOCK: a capacitor in the bench charges from a constant current once LOCK first
+rises and keeps charging if LOCK falls, and its voltage times the supply ramp (1.32 to 1.08 V over
+240 ns, back over 240 ns, 120 ns at 1.32 V) and the tone's 50 ns gap (from 20 ns after LOCK). Every dll
+run stops at LOCK first, the tone case again when LOCK returns, and the plain and tone cases then run
+on only until VCTL settles. Their rows are back in the project's configuration. A brace holding a
+ternary inside a B source's expression made ngspice read the whole supply as 0 V, so each such term
+is now a parameter of its own.
+
+At typical and tank phase 0 (dll bench, schematic, with the release of section 4.24 before B's matching
+devices) the plain run took 5 CPU minutes against 14 to 20 before. The tone case lost LOCK 21.9 ns
+after it rose, released again and settled within 2 ps of T/4 (8 minutes). The ramp case kept LOCK for
+87 ns into the ramp, then lost it, released a second time and ended with LOCK high but its edges 61
+and -78 ps off T/4 while still moving: the worst edge with LOCK high was 95.5 ps off, against 40 ps.
+The ramp is about twice as fast as the earlier 500 ns case, and the loop of this run is still the one
+of section 4.7.
+
+CI now samples the CPU time of every ngspice process from /proc (wetpulse/runtimes.py) and prints each
+bench's CPU minutes and their total against 400 minutes.

@@ -16,9 +16,9 @@ module dll_control (
 
     // Bit clocks with P activity before the coarse choice and the release
     localparam int CHOICE_CLOCKS  = 4;
-    localparam int RELEASE_CLOCKS = 12;
-    localparam int LOCK_READINGS  = 64;
-    localparam int END_READINGS   = 64;
+    localparam int RELEASE_CLOCKS = 6;
+    localparam int LOCK_READINGS  = 40;
+    localparam int END_READINGS   = 32;
     localparam int P_LOSS_CLOCKS  = 2;
 
     reg [3:0] active_count;
@@ -56,9 +56,9 @@ module dll_control (
                 chosen <= 1'b1;
             end
 
-            // Release once the averaging filters have settled with the step
-            // in place: A runs high while P is absent, and releasing on that
-            // charge kicks VCTL by hundreds of picoseconds at slow.
+            // Release two clocks after the choice, once the line has taken
+            // the step. The detector holds A low and FA equal to FB while
+            // PRESET is high, so the filters start the loop with no error.
             if (p_active && active_count == RELEASE_CLOCKS - 1) begin
                 released_before <= 1'b1;
                 chosen          <= 1'b0;

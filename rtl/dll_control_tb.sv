@@ -5,7 +5,10 @@
 
 module dll_control_tb;
 
-    localparam int PERIOD = 4372;
+    localparam int PERIOD   = 4372;
+    localparam int RELEASE  = 6;
+    localparam int READINGS = 40;
+    localparam int ENDS     = 32;
 
     reg  clk = 1'b0;
     reg  en = 1'b0;
@@ -69,44 +72,44 @@ module dll_control_tb;
         // Reset
         restart();
 
-        // Step chosen after four active clocks, release after twelve
+        // Step chosen after four active clocks, release after six
         step(1'b0, 1'b0, 1'b0, 3);
         expect_state("no release without P", 1'b0, 1'b1, 1'b0);
         step(1'b0, 1'b1, 1'b0, 3);
         expect_state("no choice after three active clocks", 1'b0, 1'b1, 1'b0);
         step(1'b0, 1'b1, 1'b0);
         expect_state("lag puts the step in, VCTL still held", 1'b1, 1'b1, 1'b0);
-        step(1'b1, 1'b1, 1'b0, 7);
-        expect_state("no release after eleven active clocks", 1'b1, 1'b1, 1'b0);
+        step(1'b1, 1'b1, 1'b0, RELEASE - 5);
+        expect_state("no release after five active clocks", 1'b1, 1'b1, 1'b0);
         step(1'b1, 1'b1, 1'b0);
-        expect_state("release after twelve active clocks", 1'b1, 1'b0, 1'b0);
+        expect_state("release after six active clocks", 1'b1, 1'b0, 1'b0);
 
-        // Lock after 64 lead readings, not before
-        step(1'b1, 1'b1, 1'b0, 63);
-        expect_state("no lock after 63 lead readings", 1'b1, 1'b0, 1'b0);
+        // Lock after 40 lead readings, not before
+        step(1'b1, 1'b1, 1'b0, READINGS - 1);
+        expect_state("no lock after 39 lead readings", 1'b1, 1'b0, 1'b0);
         step(1'b1, 1'b1, 1'b0);
-        expect_state("lock after 64 lead readings", 1'b1, 1'b0, 1'b1);
+        expect_state("lock after 40 lead readings", 1'b1, 1'b0, 1'b1);
         step(1'b1, 1'b1, 1'b0, 10);
         expect_state("lock held while leading", 1'b1, 1'b0, 1'b1);
 
-        // A lag reading clears lock, 64 more leads restore it
+        // A lag reading clears lock, 40 more leads restore it
         step(1'b0, 1'b1, 1'b0);
         expect_state("lag clears lock", 1'b1, 1'b0, 1'b0);
-        step(1'b1, 1'b1, 1'b0, 64);
-        expect_state("lock again after 64 leads", 1'b1, 1'b0, 1'b1);
+        step(1'b1, 1'b1, 1'b0, READINGS);
+        expect_state("lock again after 40 leads", 1'b1, 1'b0, 1'b1);
 
-        // VCTL at an end clears lock, 64 readings there retry with the other step
+        // VCTL at an end clears lock, 32 readings there retry with the other step
         step(1'b1, 1'b1, 1'b1);
         expect_state("range end clears lock", 1'b1, 1'b0, 1'b0);
-        step(1'b1, 1'b1, 1'b1, 62);
-        expect_state("no retry after 63 end readings", 1'b1, 1'b0, 1'b0);
+        step(1'b1, 1'b1, 1'b1, ENDS - 2);
+        expect_state("no retry after 31 end readings", 1'b1, 1'b0, 1'b0);
         step(1'b1, 1'b1, 1'b1);
-        expect_state("retry after 64 end readings", 1'b1, 1'b1, 1'b0);
+        expect_state("retry after 32 end readings", 1'b1, 1'b1, 1'b0);
         step(1'b1, 1'b1, 1'b0, 4);
         expect_state("retry flips the step out, VCTL still held", 1'b0, 1'b1, 1'b0);
-        step(1'b1, 1'b1, 1'b0, 8);
-        expect_state("retry releases after twelve active clocks", 1'b0, 1'b0, 1'b0);
-        step(1'b1, 1'b1, 1'b0, 64);
+        step(1'b1, 1'b1, 1'b0, RELEASE - 4);
+        expect_state("retry releases after six active clocks", 1'b0, 1'b0, 1'b0);
+        step(1'b1, 1'b1, 1'b0, READINGS);
         expect_state("lock after the retry", 1'b0, 1'b0, 1'b1);
 
         // Two clocks without P clear lock and retry once P returns
@@ -120,11 +123,11 @@ module dll_control_tb;
         expect_state("tone back: retry flips the step in", 1'b1, 1'b1, 1'b0);
 
         // P lost during the hold restarts the count but never flips the step twice
-        step(1'b1, 1'b1, 1'b0, 4);
+        step(1'b1, 1'b1, 1'b0, RELEASE - 5);
         step(1'b1, 1'b0, 1'b0);
         expect_state("P lost during the hold keeps the preset", 1'b1, 1'b1, 1'b0);
-        step(1'b1, 1'b1, 1'b0, 11);
-        expect_state("no release after eleven clocks with P back", 1'b1, 1'b1, 1'b0);
+        step(1'b1, 1'b1, 1'b0, RELEASE - 1);
+        expect_state("no release after five clocks with P back", 1'b1, 1'b1, 1'b0);
         step(1'b1, 1'b1, 1'b0);
         expect_state("release with the step chosen once", 1'b1, 1'b0, 1'b0);
 
@@ -134,11 +137,11 @@ module dll_control_tb;
 
         // After reset the first choice follows the sampler again: lead keeps the step out
         restart();
-        step(1'b1, 1'b1, 1'b0, 12);
+        step(1'b1, 1'b1, 1'b0, RELEASE);
         expect_state("release on lead: step out", 1'b0, 1'b0, 1'b0);
 
         // Reset in the middle of a lock
-        step(1'b1, 1'b1, 1'b0, 64);
+        step(1'b1, 1'b1, 1'b0, READINGS);
         expect_state("lock from the second start", 1'b0, 1'b0, 1'b1);
         restart();
         expect_state("EN low drops lock at once", 1'b0, 1'b1, 1'b0);
@@ -152,7 +155,7 @@ module dll_control_tb;
         step(1'b1, 1'b1, 1'b0, 2);
         step(1'b0, 1'b1, 1'b0, 2);
         expect_state("two lag readings put the step in", 1'b1, 1'b1, 1'b0);
-        step(1'b1, 1'b1, 1'b0, 8);
+        step(1'b1, 1'b1, 1'b0, RELEASE - 4 + 8);
         expect_state("lead after the choice leaves the step in", 1'b1, 1'b0, 1'b0);
 
         $display("failures = %0d", failures);

@@ -334,18 +334,30 @@ C {lab_pin.sym} 5680 1280 0 0 {name=l248 lab=qpf}
 C {lab_pin.sym} 5720 1310 0 0 {name=l249 lab=VSS}
 C {lab_pin.sym} 5720 1280 0 0 {name=l250 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6000 1280 0 0 {name=MOAP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6020 1250 0 0 {name=l251 lab=VDD}
+C {lab_pin.sym} 6020 1250 0 0 {name=l251 lab=ah}
 C {lab_pin.sym} 5980 1280 0 0 {name=l252 lab=ab}
 C {lab_pin.sym} 6020 1310 0 0 {name=l253 lab=a}
 C {lab_pin.sym} 6020 1280 0 0 {name=l254 lab=VDD}
 T {low resistance next to the 10 kohm filter} 6040 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6000 1120 0 0 {name=MOAH l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 1090 0 0 {name=l2001 lab=VDD}
+C {lab_pin.sym} 5980 1120 0 0 {name=l2002 lab=pst}
+C {lab_pin.sym} 6020 1150 0 0 {name=l2003 lab=ah}
+C {lab_pin.sym} 6020 1120 0 0 {name=l2004 lab=VDD}
+T {twice MOAP: the pair keeps A's rise} 6040 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6300 1120 0 0 {name=MOAL l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6320 1090 0 0 {name=l2005 lab=a}
+C {lab_pin.sym} 6280 1120 0 0 {name=l2006 lab=pst}
+C {lab_pin.sym} 6320 1150 0 0 {name=l2007 lab=VSS}
+C {lab_pin.sym} 6320 1120 0 0 {name=l2008 lab=VSS}
+T {A held low while PRESET is high, so FA does not charge before P} 6340 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6300 1280 0 0 {name=MOAN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6320 1250 0 0 {name=l255 lab=a}
 C {lab_pin.sym} 6280 1280 0 0 {name=l256 lab=ab}
 C {lab_pin.sym} 6320 1310 0 0 {name=l257 lab=VSS}
 C {lab_pin.sym} 6320 1280 0 0 {name=l258 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6600 1280 0 0 {name=MOBP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6620 1250 0 0 {name=l259 lab=VDD}
+C {lab_pin.sym} 6620 1250 0 0 {name=l259 lab=bh}
 C {lab_pin.sym} 6580 1280 0 0 {name=l260 lab=bb}
 C {lab_pin.sym} 6620 1310 0 0 {name=l261 lab=b}
 C {lab_pin.sym} 6620 1280 0 0 {name=l262 lab=VDD}
@@ -354,6 +366,17 @@ C {lab_pin.sym} 6920 1250 0 0 {name=l263 lab=b}
 C {lab_pin.sym} 6880 1280 0 0 {name=l264 lab=bb}
 C {lab_pin.sym} 6920 1310 0 0 {name=l265 lab=VSS}
 C {lab_pin.sym} 6920 1280 0 0 {name=l266 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6600 1120 0 0 {name=MOBH l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6620 1090 0 0 {name=l2009 lab=VDD}
+C {lab_pin.sym} 6580 1120 0 0 {name=l2010 lab=VSS}
+C {lab_pin.sym} 6620 1150 0 0 {name=l2011 lab=bh}
+C {lab_pin.sym} 6620 1120 0 0 {name=l2012 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6900 1120 0 0 {name=MOBL l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6920 1090 0 0 {name=l2013 lab=b}
+C {lab_pin.sym} 6880 1120 0 0 {name=l2014 lab=VSS}
+C {lab_pin.sym} 6920 1150 0 0 {name=l2015 lab=VSS}
+C {lab_pin.sym} 6920 1120 0 0 {name=l2016 lab=VSS}
+T {copies of MOAH and MOAL, always on and off: B's driver matches A's} 6940 1160 0 0 0.2 0.2 {}
 T {Averaging filters} -40 1490 0 0 0.35 0.35 {}
 C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=RA1 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1570 0 0 {name=l267 lab=a}
@@ -373,9 +396,10 @@ T {3 : 1 divider weights B by 1/4: B spans one whole P period} 940 1640 0 0 0.2 
 C {sg13g2_pr/rppd.sym} 1200 1600 0 0 {name=RB2 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1570 0 0 {name=l275 lab=FB}
 C {lab_pin.sym} 1200 1630 0 0 {name=l276 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1500 1600 0 0 {name=CB model=cap_cmim w=25.6u l=25.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 1600 0 0 {name=CB model=cap_cmim w=20.9u l=20.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1570 0 0 {name=l277 lab=FB}
 C {lab_pin.sym} 1500 1630 0 0 {name=l278 lab=VSS}
+T {0.65 pF: 15 kohm of the divider gives the 10 ns of FA, so both start alike at release} 1540 1640 0 0 0.2 0.2 {}
 T {Quarter-period sampler} -40 1810 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1920 0 0 {name=MS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1890 0 0 {name=l295 lab=VDD}

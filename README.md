@@ -122,7 +122,8 @@ python3 -m pytest -q tests
 ```
 
 `make ci` runs the whole of CI (`.ci/run`): netlists, the logic bench, the tests and `signoff run` on
-every configuration in `signoff/`. Two longer runs stay outside CI and are recorded in the design notes:
-`make sequences` (the DLL with its tone stopped and restored, and with a supply ramp after LOCK) and
-`make crossings` (each block's shortest bench at the crossings of process, supply, temperature and
-passives).
+every configuration in `signoff/`, and prints the CPU minutes of each bench and their total. The DLL's
+sequences after LOCK (the tone stopped and restored, the supply ramped from 1.32 to 1.08 V and back) are
+rows of `signoff/wetpulse_cases.toml`. One longer run stays outside CI and is recorded in the design
+notes: `make crossings` (each block's shortest bench at the crossings of process, supply, temperature
+and passives).
