@@ -76,10 +76,10 @@ C {lab_pin.sym} 580 960 0 0 {name=lc9 lab=bn}
 C {lab_pin.sym} 620 990 0 0 {name=lc10 lab=VSS}
 C {lab_pin.sym} 620 960 0 0 {name=lc11 lab=VSS}
 T {40 uA ramp, four copies of MNB} 640 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 960 0 0 {name=CST model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 960 0 0 {name=CST model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 930 0 0 {name=lc12 lab=st1}
 C {lab_pin.sym} 900 990 0 0 {name=lc13 lab=VSS}
-T {14 fF: step of T/2 at typical} 940 1000 0 0 0.2 0.2 {}
+T {12 fF: step of T/2 at typical} 940 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 960 0 0 {name=MSE l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 930 0 0 {name=lc14 lab=s1}
 C {lab_pin.sym} 1180 960 0 0 {name=lc15 lab=st1}
@@ -118,17 +118,8 @@ C {lab_pin.sym} 3020 930 0 0 {name=lc38 lab=s2}
 C {lab_pin.sym} 2980 960 0 0 {name=lc39 lab=s1}
 C {lab_pin.sym} 3020 990 0 0 {name=lc40 lab=VSS}
 C {lab_pin.sym} 3020 960 0 0 {name=lc41 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 960 0 0 {name=M3P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 930 0 0 {name=lc42 lab=VDD}
-C {lab_pin.sym} 3280 960 0 0 {name=lc43 lab=s2}
-C {lab_pin.sym} 3320 990 0 0 {name=lc44 lab=st2}
-C {lab_pin.sym} 3320 960 0 0 {name=lc45 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 960 0 0 {name=M3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 930 0 0 {name=lc46 lab=st2}
-C {lab_pin.sym} 3580 960 0 0 {name=lc47 lab=s2}
-C {lab_pin.sym} 3620 990 0 0 {name=lc48 lab=VSS}
-C {lab_pin.sym} 3620 960 0 0 {name=lc49 lab=VSS}
 T {Coarse select} -40 1170 0 0 0.35 0.35 {}
+T {Both inputs come one inversion early (ck1, s2), so that the fourth fine stage keeps CKD in phase with BIT_CLK} 1800 1170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1280 0 0 {name=MIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} -20 1280 0 0 {name=l62 lab=COARSE}
@@ -140,24 +131,24 @@ C {lab_pin.sym} 280 1280 0 0 {name=l66 lab=COARSE}
 C {lab_pin.sym} 320 1310 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 320 1280 0 0 {name=l68 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1280 0 0 {name=MT1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1250 0 0 {name=l69 lab=ck2}
+C {lab_pin.sym} 620 1250 0 0 {name=l69 lab=ck1}
 C {lab_pin.sym} 580 1280 0 0 {name=l70 lab=cob}
 C {lab_pin.sym} 620 1310 0 0 {name=l71 lab=mx}
 C {lab_pin.sym} 620 1280 0 0 {name=l72 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1280 0 0 {name=MT1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1250 0 0 {name=l73 lab=mx}
 C {lab_pin.sym} 880 1280 0 0 {name=l74 lab=COARSE}
-C {lab_pin.sym} 920 1310 0 0 {name=l75 lab=ck2}
+C {lab_pin.sym} 920 1310 0 0 {name=l75 lab=ck1}
 C {lab_pin.sym} 920 1280 0 0 {name=l76 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1280 0 0 {name=MT2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1250 0 0 {name=l77 lab=st2}
+C {lab_pin.sym} 1220 1250 0 0 {name=l77 lab=s2}
 C {lab_pin.sym} 1180 1280 0 0 {name=l78 lab=COARSE}
 C {lab_pin.sym} 1220 1310 0 0 {name=l79 lab=mx}
 C {lab_pin.sym} 1220 1280 0 0 {name=l80 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1280 0 0 {name=MT2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1250 0 0 {name=l81 lab=mx}
 C {lab_pin.sym} 1480 1280 0 0 {name=l82 lab=cob}
-C {lab_pin.sym} 1520 1310 0 0 {name=l83 lab=st2}
+C {lab_pin.sym} 1520 1310 0 0 {name=l83 lab=s2}
 C {lab_pin.sym} 1520 1280 0 0 {name=l84 lab=VDD}
 T {Fine control current} -40 1490 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MFC l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -172,12 +163,13 @@ C {lab_pin.sym} 280 1600 0 0 {name=l90 lab=bn}
 C {lab_pin.sym} 320 1630 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 320 1600 0 0 {name=l92 lab=VSS}
 T {16 uA floor keeps the line toggling at any VCTL} 340 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1600 0 0 {name=MFP l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1600 0 0 {name=MFP l=0.5u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1570 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 580 1600 0 0 {name=l94 lab=fp}
 C {lab_pin.sym} 620 1630 0 0 {name=l95 lab=fp}
 C {lab_pin.sym} 620 1600 0 0 {name=l96 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1600 0 0 {name=MFM l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {12 um keeps fp high enough at slow and 1.08 V that MFC stays out of triode near the top of the range} 640 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1600 0 0 {name=MFM l=0.5u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1570 0 0 {name=l97 lab=VDD}
 C {lab_pin.sym} 880 1600 0 0 {name=l98 lab=fp}
 C {lab_pin.sym} 920 1630 0 0 {name=l99 lab=fn}
@@ -188,7 +180,8 @@ C {lab_pin.sym} 1180 1600 0 0 {name=l102 lab=fn}
 C {lab_pin.sym} 1220 1630 0 0 {name=l103 lab=VSS}
 C {lab_pin.sym} 1220 1600 0 0 {name=l104 lab=VSS}
 T {Fine section} -40 1810 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MAP1 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Four stages: every CKD edge passes two starved rises and two starved falls, and a smaller capacitor than three stages would need still finishes its swing within half a bit clock at the low VCTL end} 1800 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MAP1 l=0.5u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1890 0 0 {name=l105 lab=VDD}
 C {lab_pin.sym} -20 1920 0 0 {name=l106 lab=fp}
 C {lab_pin.sym} 20 1950 0 0 {name=l107 lab=ap1}
@@ -209,11 +202,11 @@ C {lab_pin.sym} 920 1890 0 0 {name=l117 lab=an1}
 C {lab_pin.sym} 880 1920 0 0 {name=l118 lab=fn}
 C {lab_pin.sym} 920 1950 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 920 1920 0 0 {name=l120 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1200 1920 0 0 {name=CFA model=cap_cmim w=6.75u l=6.75u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1920 0 0 {name=CFA model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1890 0 0 {name=l121 lab=fa}
 C {lab_pin.sym} 1200 1950 0 0 {name=l122 lab=VSS}
-T {70 fF} 1240 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1920 0 0 {name=MBP1 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {60 fF} 1240 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1920 0 0 {name=MBP1 l=0.5u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1890 0 0 {name=l123 lab=VDD}
 C {lab_pin.sym} 1480 1920 0 0 {name=l124 lab=fp}
 C {lab_pin.sym} 1520 1950 0 0 {name=l125 lab=bp1}
@@ -233,10 +226,10 @@ C {lab_pin.sym} 2420 1890 0 0 {name=l135 lab=bn1}
 C {lab_pin.sym} 2380 1920 0 0 {name=l136 lab=fn}
 C {lab_pin.sym} 2420 1950 0 0 {name=l137 lab=VSS}
 C {lab_pin.sym} 2420 1920 0 0 {name=l138 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2700 1920 0 0 {name=CFB model=cap_cmim w=6.75u l=6.75u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2700 1920 0 0 {name=CFB model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 1890 0 0 {name=l139 lab=fb}
 C {lab_pin.sym} 2700 1950 0 0 {name=l140 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1920 0 0 {name=MDP1 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1920 0 0 {name=MDP1 l=0.5u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 1890 0 0 {name=l141 lab=VDD}
 C {lab_pin.sym} 2980 1920 0 0 {name=l142 lab=fp}
 C {lab_pin.sym} 3020 1950 0 0 {name=l143 lab=dp1}
@@ -256,18 +249,41 @@ C {lab_pin.sym} 3920 1890 0 0 {name=l153 lab=dn1}
 C {lab_pin.sym} 3880 1920 0 0 {name=l154 lab=fn}
 C {lab_pin.sym} 3920 1950 0 0 {name=l155 lab=VSS}
 C {lab_pin.sym} 3920 1920 0 0 {name=l156 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 4200 1920 0 0 {name=CFC model=cap_cmim w=6.75u l=6.75u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4200 1920 0 0 {name=CFC model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 1890 0 0 {name=l157 lab=fc}
 C {lab_pin.sym} 4200 1950 0 0 {name=l158 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 1920 0 0 {name=MEP1 l=0.5u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 1890 0 0 {name=l167 lab=VDD}
+C {lab_pin.sym} 4480 1920 0 0 {name=l168 lab=fp}
+C {lab_pin.sym} 4520 1950 0 0 {name=l169 lab=ep1}
+C {lab_pin.sym} 4520 1920 0 0 {name=l170 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 1920 0 0 {name=MEP2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 1890 0 0 {name=l171 lab=ep1}
+C {lab_pin.sym} 4780 1920 0 0 {name=l172 lab=fc}
+C {lab_pin.sym} 4820 1950 0 0 {name=l173 lab=fd}
+C {lab_pin.sym} 4820 1920 0 0 {name=l174 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 1920 0 0 {name=MEN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5120 1890 0 0 {name=l175 lab=fd}
+C {lab_pin.sym} 5080 1920 0 0 {name=l176 lab=fc}
+C {lab_pin.sym} 5120 1950 0 0 {name=l177 lab=en1}
+C {lab_pin.sym} 5120 1920 0 0 {name=l178 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1920 0 0 {name=MEN1 l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 1890 0 0 {name=l179 lab=en1}
+C {lab_pin.sym} 5380 1920 0 0 {name=l180 lab=fn}
+C {lab_pin.sym} 5420 1950 0 0 {name=l181 lab=VSS}
+C {lab_pin.sym} 5420 1920 0 0 {name=l182 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 5700 1920 0 0 {name=CFD model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 5700 1890 0 0 {name=l183 lab=fd}
+C {lab_pin.sym} 5700 1950 0 0 {name=l184 lab=VSS}
 T {Output buffer} -40 2130 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2240 0 0 {name=MOP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2210 0 0 {name=l159 lab=VDD}
-C {lab_pin.sym} -20 2240 0 0 {name=l160 lab=fc}
+C {lab_pin.sym} -20 2240 0 0 {name=l160 lab=fd}
 C {lab_pin.sym} 20 2270 0 0 {name=l161 lab=CKD}
 C {lab_pin.sym} 20 2240 0 0 {name=l162 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2240 0 0 {name=MON l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2210 0 0 {name=l163 lab=CKD}
-C {lab_pin.sym} 280 2240 0 0 {name=l164 lab=fc}
+C {lab_pin.sym} 280 2240 0 0 {name=l164 lab=fd}
 C {lab_pin.sym} 320 2270 0 0 {name=l165 lab=VSS}
 C {lab_pin.sym} 320 2240 0 0 {name=l166 lab=VSS}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}

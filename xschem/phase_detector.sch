@@ -569,24 +569,24 @@ C {lab_pin.sym} 2980 2880 0 0 {name=l438 lab=hi}
 C {lab_pin.sym} 3020 2910 0 0 {name=l439 lab=VSS}
 C {lab_pin.sym} 3020 2880 0 0 {name=l440 lab=VSS}
 T {VCTL preset} -40 3090 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MRP l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MRP l=1u w=58u ng=29 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3170 0 0 {name=l441 lab=VDD}
 C {lab_pin.sym} -20 3200 0 0 {name=l442 lab=IREF}
 C {lab_pin.sym} 20 3230 0 0 {name=l443 lab=vr}
 C {lab_pin.sym} 20 3200 0 0 {name=l444 lab=VDD}
-T {320 uA: VCTL reaches its preset within 10 ns of enable} 40 3240 0 0 0.2 0.2 {}
+T {29 copies of MR0, 290 uA: VCTL reaches its preset within 10 ns of enable} 40 3240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 3200 0 0 {name=MRS l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 3170 0 0 {name=l445 lab=vr}
 C {lab_pin.sym} 280 3200 0 0 {name=l446 lab=psb}
 C {lab_pin.sym} 320 3230 0 0 {name=l447 lab=vp}
 C {lab_pin.sym} 320 3200 0 0 {name=l448 lab=VDD}
 T {preset current flows only while PRESET is high} 340 3240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3200 0 0 {name=MNP l=2u w=14.4u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3200 0 0 {name=MNP l=2u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 3170 0 0 {name=l449 lab=vp}
 C {lab_pin.sym} 580 3200 0 0 {name=l450 lab=vp}
 C {lab_pin.sym} 620 3230 0 0 {name=l451 lab=VSS}
 C {lab_pin.sym} 620 3200 0 0 {name=l452 lab=VSS}
-T {replica of the line's control device at mid-range} 640 3240 0 0 0.2 0.2 {}
+T {20 copies of the line's control device MFC, each at 14.5 uA, where the fine section's delay is halfway between its ends: delay goes as 1/I, and both ends are IREF ratios too} 640 3240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 3200 0 0 {name=MPSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 3170 0 0 {name=l453 lab=VDD}
 C {lab_pin.sym} 880 3200 0 0 {name=l454 lab=PRESET}
