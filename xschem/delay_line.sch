@@ -76,10 +76,10 @@ C {lab_pin.sym} 580 960 0 0 {name=lc9 lab=bn}
 C {lab_pin.sym} 620 990 0 0 {name=lc10 lab=VSS}
 C {lab_pin.sym} 620 960 0 0 {name=lc11 lab=VSS}
 T {40 uA ramp, four copies of MNB} 640 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 960 0 0 {name=CST model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 960 0 0 {name=CST model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 930 0 0 {name=lc12 lab=st1}
 C {lab_pin.sym} 900 990 0 0 {name=lc13 lab=VSS}
-T {12 fF: step of T/2 at typical} 940 1000 0 0 0.2 0.2 {}
+T {9.4 fF: step of T/2 at typical} 940 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 960 0 0 {name=MSE l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 930 0 0 {name=lc14 lab=s1}
 C {lab_pin.sym} 1180 960 0 0 {name=lc15 lab=st1}
