@@ -586,7 +586,7 @@ C {lab_pin.sym} 620 3170 0 0 {name=l449 lab=vp}
 C {lab_pin.sym} 580 3200 0 0 {name=l450 lab=vp}
 C {lab_pin.sym} 620 3230 0 0 {name=l451 lab=VSS}
 C {lab_pin.sym} 620 3200 0 0 {name=l452 lab=VSS}
-T {20 copies of the line's control device MFC, each at 14.5 uA, where the fine section's delay is halfway between its ends: delay goes as 1/I, and both ends are IREF ratios too} 640 3240 0 0 0.2 0.2 {}
+T {20 copies of the line's MFC at 14.5 uA each, the current that puts the delay halfway between the two end currents} 640 3240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 3200 0 0 {name=MPSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 3170 0 0 {name=l453 lab=VDD}
 C {lab_pin.sym} 880 3200 0 0 {name=l454 lab=PRESET}
