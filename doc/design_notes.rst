@@ -757,3 +757,135 @@ of section 4.7.
 
 CI now samples the CPU time of every ngspice process from /proc (wetpulse/runtimes.py) and prints each
 bench's CPU minutes and their total against 400 minutes.
+
+4.26 Fine range centred on a replica preset
+-------------------------------------------
+
+The preset put 320 uA into a 14.4/2 um diode (2.4 um fingers). That stands for 22 uA in the line's
+1/2 um control device MFC, and MFC actually carried 19 to 21 uA at the resulting 0.71 V (scratch VCTL
+sweeps of the three-stage line, schematic). Sweeps of delay against MFC's current at the three corners
+put the delay halfway between the two end currents (4 and 40 uA) at 14.75, 14.27 and 14.47 uA at
+typical, slow and fast. The end detector and the preset are both ratios of IREF, and the line's delay
+goes roughly as 1/I, so one current ratio centres the preset at every corner.
+
+MNP is now 20 fingers of MFC's own geometry (1/2 um) fed by 29 copies of MR0 (290 uA, 14.5 uA a finger).
+The preset voltage then follows the corner: 0.641, 0.657 and 0.620 V at typical, slow and fast.
+
+The three-stage line was 1005 ps long between the end currents at fast, short of the 1020 ps needed
+for about 510 ps on each side. Larger capacitors did not serve. With 7.4 um instead of 6.75 um at slow,
+the delay peaked at 3.001 ns at VCTL 0.55 V and fell to 2.970 ns at 0.50 V, inside the range, because
+the stages no longer finished their swing within half a bit clock (scratch sweep, schematic). A fourth
+starved stage with 6 um capacitors gave a delay that kept rising down to 0.30 V at slow. Every CKD edge
+now passes two starved rises and two starved falls. The mux takes ck1 and s2, one inversion earlier
+than before, so CKD keeps its polarity, and the step's third inverter is gone (48 MOS in delay_line,
+585 at the top level).
+
+With four stages of 6 um capacitors and 27 copies of MR0 in the preset the gain spread at slow was 3.006, and the
+preset still sat off-centre (763 ps below and 611 ps above at slow, 637 and 534 at typical, 587 and
+540 at fast, delay_line bench through ``signoff sim``, schematic). At slow and 1.08 V the diode MFP left
+so little headroom that MFC went into triode near the top of the range. At VCTL 1.0 V MFC carried
+38.8 uA against the 40 uA that its end diode stands for (scratch sweep, slow). MFP, MFM and the four
+stage sources are now 1.5 times wider (12 um diodes, 36 um sources), which brought the spread at slow
+to 2.58. The wider sources' drain capacitance shortened the range, so the capacitors went to 6.3 um,
+and the preset current went to 29 copies of MR0.
+
+Taking the step from ck1 and s2 lengthened the coarse step by about 46 ps at every corner. The ramp
+capacitor CST went from 3 to 2.5 um. The delay_line bench now sweeps 13 points and prints the peak gain
+with its VCTL and the longest delay with the step in. Its figures (``signoff sim``, schematic) are
+given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - fine_down_ps (below the preset)
+     - 616.8
+     - 783.3
+     - 562.6
+   * - fine_up_ps (above the preset)
+     - 574.8
+     - 673.6
+     - 585.2
+   * - vctl_preset_v
+     - 0.641
+     - 0.657
+     - 0.620
+   * - preset_delay_ps
+     - 1927.7
+     - 2628.6
+     - 1612.2
+   * - epsilon_ps
+     - -3.0
+     - 6.1
+     - 0.7
+   * - gain_low_vctl_ps_per_mv, gain_high_vctl_ps_per_mv
+     - 2.65, 1.52
+     - 3.81, 1.56
+     - 2.70, 1.29
+   * - gain_peak_ps_per_mv at gain_peak_vctl_v
+     - 3.09 at 0.544 V
+     - 4.19 at 0.547 V
+     - 2.75 at 0.464 V
+   * - gain_spread
+     - 2.04
+     - 2.68
+     - 2.14
+   * - longest_delay_step_in_ps
+     - 3031
+     - 3907
+     - 2755
+
+The preset lies within 55 ps of the middle of the range at slow, 21 ps at typical and 11 ps at fast.
+The highest gain rose from 3.54 to 4.19 ps/mV at slow, because one capacitor sets the range at every
+corner and fast needs the most. At slow process and 0 C with 1.32 V, the step error is 41.6 ps and the
+delay at the preset is 2207.6 ps, against 2628.6 ps at 1.08 V (delay_line bench, ``--at vdd=1.32``).
+The line before this change moved by 437 ps over the same supply span (2245.3 and 1808.1 ps, scratch
+run of the earlier bench and netlist), so the drift is no larger than before. The range's drift budget
+does not count it yet.
+
+The dll bench (``signoff sim``, schematic, tank phase 0, no mismatch) gives the figures below. Each run
+released once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Coarse step
+     - Worst edge (ps)
+     - Rising, falling (ps)
+     - Lock time (ns)
+     - LOCK (ns)
+     - VCTL at the end (V)
+   * - fast
+     - out
+     - -15.63
+     - -15.63, -4.47
+     - 133.24
+     - 358.99
+     - 0.739
+   * - typical
+     - in
+     - 17.71
+     - 4.98, 17.71
+     - 274.29
+     - 376.48
+     - 0.682
+   * - slow
+     - in
+     - 347.39
+     - 347.39, 257.28
+     - none
+     - none
+     - 0.621
+
+At slow the loop does not settle. From release at about 150 ns VCTL swings between 0.575 and 0.689 V
+with a period of about 60 ns until the run ends at 600 ns, and the edges move by 530 ps. Before this
+change the same case locked with LOCK at 402.7 ns (section 4.19), with the release of that section. The error amplifier is still the one
+compensated for the old line, and the loop's highest gain is now 4.19 ps/mV at VCTL 0.547 V at slow,
+where section 4.21 already found the loop ringing at 3.2 to 3.5 ps/mV. The compensation of DR33 must be
+set for that gain. In all three runs VCTL also creeps toward the preset while PRESET is high (0.567 V at
+40 ns and 0.626 V at 100 ns at typical, against 0.641 V from the replica with a settled IREF). Its cause
+was not probed.
