@@ -28,6 +28,9 @@ T_STOP = 600e-9
 RF_AMPLITUDE = 0.4            # 50 ohm source, open-circuit peak
 MAX_LAG = 8                   # launch to switch is about two bit clocks
 ONES_BITS = 8                 # all-ones stretch after the PRBS5 period
+# From LOCK: the frame's first bit, the largest lag, the PRBS5 period, the gap
+# before the all-ones stretch and two bits of margin
+RECORD_BITS = 2 + MAX_LAG + prbs.PERIOD + 2 + ONES_BITS + 2
 
 # Off-chip parts: coils with a Q of 15, series tank with a Q of 50
 L_PA = 150e-9
@@ -105,7 +108,17 @@ cantpad ant 0 {pad}
 .control
 set num_threads=1
 save v(ant) v(lock) v(frame) v(clip) i(vdd) i(vtank) {saves}
+* The record ends once the PRBS5 period, the largest lag and the all-ones
+* stretch after it are in, or at t_stop if LOCK comes late.
+stop when v(lock) > {half}
 tran 2p {t_stop} 0 10p
+let t_now = time[length(time) - 1]
+if t_now < {t_stop} - 1e-12
+  let t_end = t_now + {record_after_lock}
+  delete all
+  stop when time > $&t_end
+  resume
+end
 wrdata top.wrdata v(ant) v(lock) v(frame) v(clip) i(vdd) i(vtank) {saves}
 .endc
 .end
@@ -161,7 +174,7 @@ def main():
         instance=INSTANCE.format(code_ports=code_ports),
         l_pa=L_PA, r_pa=coil(L_PA, 15, TANK_FREQUENCY), l_tank=L_TANK, r_tank=coil(L_TANK, 50, TANK_FREQUENCY),
         c_tank=1 / ((2 * np.pi * TANK_FREQUENCY) ** 2 * L_TANK), l_hp=L_HP, r_hp=coil(L_HP, 15, 4e9),
-        saves=saves, t_stop=T_STOP)
+        saves=saves, t_stop=T_STOP, record_after_lock=RECORD_BITS * BIT)
     spice.run(deck, folder, "top")
 
     names = ["ant", "lock", "frame", "clip", "supply", "tank_current"] + nodes
