@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# loop.py : DLL loop gain and phase margin at both range ends
+# loop.py : DLL loop phase margin at the line's highest gain
 # ------------------------------------------------------------------------------
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -16,6 +17,13 @@ from wetpulse.spice import SimulationError, environment, measures, run  # noqa: 
 
 BIT = 4.3716e-9
 TANK = BIT / 4
+
+# The detector reads the filters once a bit clock and its result reaches FA about
+# one bit clock later.
+LATENCY = BIT
+
+# Delay-line sweep across the fine range
+LINE_POINTS = 40
 
 # Detector probes on each side of its zero, and the rounds allowed to find it
 PROBE = 50e-12
@@ -44,13 +52,14 @@ def supply():
 
 
 # ------------------------------------------------------------------------------
-# Delay-line gain at both ends
+# Delay-line gain across the fine range
 # ------------------------------------------------------------------------------
 
 
-def line_gain(header, netlist, folder):
+def line_sweep(header, netlist, folder):
+    """CKD delay at LINE_POINTS + 1 even steps of VCTL between the range ends."""
     vdd = supply()
-    deck = f"""line gain at the range ends
+    deck = f"""line sweep over the fine range
 .include {header}
 .include {netlist}
 vdd  vdd 0 {vdd}
@@ -67,42 +76,57 @@ xpath vdd 0 en clk ckd 0 sw x data_path
 .control
 set num_threads=1
 setplot const
-let step = 0.02
 let ends = vector(2)
-let gains = vector(2)
+let step = 0
 let k = 0
-let first = 0
 op
 let const.ends[0] = v(vlo)
 let const.ends[1] = v(vhi)
-while const.k < 2
-  let vnow = const.ends[const.k]
+let const.step = (const.ends[1] - const.ends[0]) / {LINE_POINTS}
+while const.k <= {LINE_POINTS}
+  let vnow = const.ends[0] + const.k * const.step
   alter vctl dc = $&vnow
+  echo "sweep_vctl $&vnow"
   tran 5p 18n
-  meas tran d_low trig v(clk) val={vdd / 2} rise=4 targ v(ckd) val={vdd / 2} rise=1 td=14.2n
-  let const.first = d_low
-  let vnow = const.ends[const.k] + const.step * (1 - 2 * const.k)
-  alter vctl dc = $&vnow
-  tran 5p 18n
-  meas tran d_high trig v(clk) val={vdd / 2} rise=4 targ v(ckd) val={vdd / 2} rise=1 td=14.2n
-  let const.gains[const.k] = abs(d_high - const.first) / const.step
+  meas tran delay trig v(clk) val={vdd / 2} rise=4 targ v(ckd) val={vdd / 2} rise=1 td=14.2n
+  echo "sweep_delay $&delay"
   let const.k = const.k + 1
 end
-setplot const
-let low = ends[0]
-let high = ends[1]
-let glow = gains[0]
-let ghigh = gains[1]
-echo "vctl_low = $&low"
-echo "vctl_high = $&high"
-echo "line_gain_low = $&glow"
-echo "line_gain_high = $&ghigh"
 .endc
 .end
 """
-    found = measures(run(deck, folder, "line"),
-                     ["vctl_low", "vctl_high", "line_gain_low", "line_gain_high"])
-    return found
+    log = run(deck, folder, "line")
+    levels = re.findall(r"(?m)^sweep_vctl\s+([-+0-9.eE]+)\s*$", log)
+    delays = re.findall(r"(?m)^sweep_delay\s+([-+0-9.eE]+)\s*$", log)
+    if not len(levels) == len(delays) == LINE_POINTS + 1:
+        raise SimulationError(f"the line sweep gave {len(delays)} of {LINE_POINTS + 1} delays, see line.log")
+    return np.array(levels, dtype=float), np.array(delays, dtype=float)
+
+
+def line_gain(vctl, delay):
+    """Gain of each sweep step at its midpoint: VCTL, |d delay / d VCTL| in s/V."""
+    vctl = np.asarray(vctl, dtype=float)
+    delay = np.asarray(delay, dtype=float)
+    if vctl.size < 3 or np.any(np.diff(vctl) <= 0):
+        raise SimulationError("the line sweep needs at least three rising VCTL points")
+    middle = (vctl[1:] + vctl[:-1]) / 2
+    gain = np.abs(np.diff(delay) / np.diff(vctl))
+    return middle, gain
+
+
+def operating_points(vctl, delay):
+    """Where the amplifier is placed: both range ends, the highest gain and the lowest gain."""
+    middle, gain = line_gain(vctl, delay)
+    highest = int(np.argmax(gain))
+    lowest = int(np.argmin(gain))
+    points = {
+        "low_end": (middle[0], gain[0]),
+        "high_end": (middle[-1], gain[-1]),
+        "highest_gain": (middle[highest], gain[highest]),
+    }
+    if lowest not in (0, gain.size - 1):
+        points["lowest_gain"] = (middle[lowest], gain[lowest])
+    return points
 
 
 # ------------------------------------------------------------------------------
@@ -175,13 +199,13 @@ def detector_gain(header, netlist, folder):
 # Amplifier and filters, small signal
 # ------------------------------------------------------------------------------
 
-FILTERS = """
-xra1 a fa 0 rppd w=0.5u l=38u m=1 b=0
-xra2 a fa 0 rppd w=0.5u l=38u m=1 b=0
-xca  fa 0 cap_cmim w=25.6u l=25.6u
-xrb1 b fb 0 rppd w=0.5u l=38u m=1 b=0
-xrb2 fb 0 0 rppd w=0.5u l=38u m=1 b=0
-xcb  fb 0 cap_cmim w=25.6u l=25.6u
+# Filter devices of the phase detector, copied from its netlist so that the
+# bench follows any change of their sizes
+FILTER_DEVICE = re.compile(r"(?i)^x(r[ab]\w*|c[ab])\s")
+FILTER_NODES = {"vss": "0", "a": "a", "b": "b", "fa": "fa", "fb": "fb"}
+FILTER_MODELS = ("rppd", "rhigh", "rsil", "cap_cmim")
+
+LOAD = """
 xamp vdd 0 vdd fb fa vctl error_amp
 * VCTL load: line control device, end detector, preset switch, wire
 vdl  dl 0 0.55
@@ -194,8 +218,29 @@ xwc  vctl 0 cap_cmim w=3.7u l=3.7u
 """
 
 
+def filters(netlist):
+    """The A and B averaging filters of phase_detector, with their nodes renamed for the bench."""
+    lines, inside = [], False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "phase_detector"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and FILTER_DEVICE.match(line):
+            model = next(k for k, word in enumerate(words) if word.lower() in FILTER_MODELS)
+            nodes = [FILTER_NODES.get(node.lower(), f"flt_{node.lower()}") for node in words[1:model]]
+            lines.append(" ".join([words[0], *nodes, *words[model:]]))
+    if not any(line.lower().startswith("xca") for line in lines):
+        raise SimulationError("no A filter capacitor found in phase_detector's netlist")
+    return "\n".join(lines)
+
+
 def amplifier(header, netlist, folder, vctl_targets):
     vdd = supply()
+    network = filters(netlist) + LOAD
     b_level = vdd * (TANK / 2) / BIT
     a_level = vdd * (TANK / 4) / BIT
     sweep = f"""amplifier transfer
@@ -204,7 +249,7 @@ def amplifier(header, netlist, folder, vctl_targets):
 vdd vdd 0 {vdd}
 va a 0 {a_level}
 vb b 0 {b_level}
-{FILTERS}
+{network}
 .control
 set num_threads=1
 dc va {a_level - SWEEP} {a_level + SWEEP} {SWEEP_STEP}
@@ -229,7 +274,7 @@ wrdata transfer.txt v(vctl)
 vdd vdd 0 {vdd}
 va a 0 dc {a_dc} ac 1
 vb b 0 {b_level}
-{FILTERS}
+{network}
 .control
 set num_threads=1
 op
@@ -243,7 +288,7 @@ wrdata ac.txt vr(vctl) vi(vctl)
         log = run(small, folder, f"ac_{round(target * 1000)}")
         placed = measures(log, ["placed"])["placed"]
         if abs(placed - target) > PLACEMENT:
-            raise SimulationError(f"the amplifier sits at {placed:.3f} V, not at the range end {target:.3f} V")
+            raise SimulationError(f"the amplifier sits at {placed:.3f} V, not at {target:.3f} V")
         table = np.loadtxt(Path(folder) / "ac.txt")
         frequency = table[:, 0]
         response = table[:, 1] + 1j * table[:, 3]
@@ -254,8 +299,7 @@ wrdata ac.txt vr(vctl) vi(vctl)
 def margin(frequency, response, detector_gain, line_gain):
     """Phase margin of the loop from L through A, filter, amplifier and line back to L."""
     omega = 2 * math.pi * frequency
-    # The detector samples once a bit: half a bit of delay on average
-    loop = -response * detector_gain * line_gain * np.exp(-1j * omega * BIT / 2)
+    loop = -response * detector_gain * line_gain * np.exp(-1j * omega * LATENCY)
     magnitude = np.abs(loop)
     above = np.flatnonzero(magnitude >= 1)
     if above.size == 0 or above[-1] + 1 >= magnitude.size:
@@ -271,27 +315,30 @@ def margin(frequency, response, detector_gain, line_gain):
 def main():
     header, netlist, folder = environment()
 
-    line = line_gain(header, netlist, folder)
-    print(f"line_gain_low_vctl_ps_per_mv = {line['line_gain_low'] * 1e9:.3f}")
-    print(f"line_gain_high_vctl_ps_per_mv = {line['line_gain_high'] * 1e9:.3f}")
+    vctl, delay = line_sweep(header, netlist, folder)
+    points = operating_points(vctl, delay)
+    gains = [gain for _, gain in points.values()]
+    print(f"line_gain_highest_ps_per_mv = {max(gains) * 1e9:.3f}")
+    print(f"line_gain_lowest_ps_per_mv = {min(gains) * 1e9:.3f}")
+    for name, (level, gain) in points.items():
+        print(f"line_gain_{name}_ps_per_mv = {gain * 1e9:.3f}")
+        print(f"vctl_{name}_v = {level:.4f}")
 
     slope, zero = detector_gain(header, netlist, folder)
     print(f"pd_gain_mv_per_ps = {abs(slope) * 1e-9:.4f}")
     print(f"pd_zero_lead_ps = {zero * 1e12:.2f}")
 
-    responses = amplifier(header, netlist, folder, [line["vctl_low"], line["vctl_high"]])
-    worst = None
-    slowest = None
-    for (frequency, response), name, gain in zip(
-            responses, ("low_vctl", "high_vctl"), (line["line_gain_low"], line["line_gain_high"])):
+    responses = amplifier(header, netlist, folder, [level for level, _ in points.values()])
+    margins, lowest = [], None
+    for (frequency, response), (name, (_, gain)) in zip(responses, points.items()):
         phase_margin, crossing = margin(frequency, response, abs(slope), gain)
         print(f"phase_margin_{name}_deg = {phase_margin:.2f}")
         print(f"crossover_{name}_mhz = {crossing * 1e-6:.3f}")
-        print(f"time_constant_{name}_ns = {1e9 / (2 * math.pi * crossing):.2f}")
-        worst = phase_margin if worst is None else min(worst, phase_margin)
-        slowest = crossing if slowest is None else min(slowest, crossing)
-    print(f"phase_margin_deg = {worst:.2f}")
-    print(f"time_constant_ns = {1e9 / (2 * math.pi * slowest):.2f}")
+        margins.append(phase_margin)
+        if lowest is None or gain < lowest[0]:
+            lowest = (gain, crossing)
+    print(f"phase_margin_deg = {min(margins):.2f}")
+    print(f"time_constant_ns = {1e9 / (2 * math.pi * lowest[1]):.2f}")
 
 
 if __name__ == "__main__":
