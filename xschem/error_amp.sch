@@ -84,13 +84,13 @@ C {lab_pin.sym} 320 930 0 0 {name=l51 lab=n3}
 C {lab_pin.sym} 280 960 0 0 {name=l52 lab=n1}
 C {lab_pin.sym} 320 990 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 320 960 0 0 {name=l54 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 960 0 0 {name=M8 l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 960 0 0 {name=M8 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 930 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} 580 960 0 0 {name=l56 lab=n3}
 C {lab_pin.sym} 620 990 0 0 {name=l57 lab=n3}
 C {lab_pin.sym} 620 960 0 0 {name=l58 lab=VDD}
-T {W/L of 64: M9 stays saturated with VCTL at 0.96 V and VDD at 1.08 V} 640 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 960 0 0 {name=M9 l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L of 64: M9 stays saturated with VCTL at 0.96 V and VDD at 1.08 V. L = 0.5 um keeps the mirror pole near 50 MHz} 640 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 960 0 0 {name=M9 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 930 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 880 960 0 0 {name=l60 lab=n3}
 C {lab_pin.sym} 920 990 0 0 {name=l61 lab=VCTL}
