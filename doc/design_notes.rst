@@ -889,3 +889,32 @@ where section 4.21 already found the loop ringing at 3.2 to 3.5 ps/mV. The compe
 set for that gain. In all three runs VCTL also creeps toward the preset while PRESET is high (0.567 V at
 40 ns and 0.626 V at 100 ns at typical, against 0.641 V from the replica with a settled IREF). Its cause
 was not probed.
+
+4.27 Loop compensated at the line's highest gain
+------------------------------------------------
+
+The loop bench placed the error amplifier only at the fine range's ends and took half a bit clock of
+latency. It now sweeps the delay line at its own corner (41 VCTL points between the end detector and
+preset levels) and places the amplifier at both ends and at the VCTL of the highest gain, with one bit
+clock of latency and the measured detector gain. It also reads the A and B filters from
+phase_detector's netlist, because its own copy of the B divider had one series unit instead of three.
+On the three-stage line of section 4.10 the highest gain was 2.72 ps/mV at 0.558 V at typical, 3.58
+ps/mV at 0.636 V at slow and 2.33 ps/mV at 0.510 V at fast, and the lowest gain, at the high end,
+1.22, 1.18 and 1.05 ps/mV (loop bench, schematic).
+
+RZ (0.5 x 40 um) kept the loop gain above 1 out to the A filter's pole. The compensation is now set
+for the highest gain. RZ CC equals the A filter's time constant, so the zero cancels that pole. Both
+are rppd and cmim, like RA and CA, so the cancellation tracks the corner (RZ 0.5 x 15 um, about 7.5
+kohm, CC 36 x 36 um, about 1.9 pF). The loop is then an integrator behind one bit of latency, and CC
+sets its crossover at the lowest gain. This read 45.2 degrees at slow, with a crossover of 8.5 MHz.
+The 64/1 um output mirror's gate area put a pole near 12 MHz on half the output current. At 32/0.5
+um (the same W/L) that pole is near 50 MHz, and the margin on the three-stage line was 56.8, 49.6 and
+53.6 degrees at typical, slow and fast at the highest gain, with a time constant at the lowest gain of
+47.0, 57.7 and 41.4 ns (loop bench, schematic). About 27 degrees at slow's 8.7 MHz crossover is left
+that neither the latency nor the integrator explains. It acts like an uncancelled pole of about 12 ns,
+and its cause is open.
+
+The amplifier's beta-multiplier bias does not hold its gm: 92 to 166 uS over the three processes
+and 0 to 70 C (scratch run, amplifier alone, VCTL at 0.65 V), so the loop-gain spread is not the
+line's alone. The start-up bench holds bias_ratio at 0.97, 0.97 and 1.00 at slow, typical and fast,
+and the start-up bleed fault still reads 0.0015 at slow.
