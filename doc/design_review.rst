@@ -304,7 +304,8 @@ reviewed again, the top bench's waveforms were read, and the pulse bench was run
      - The logic bridges swung to the nominal 1.2 V while the ramp case moved VDD.
      - medium
      - COARSE and PRESET reach the transistors through two inverters on VDD (design notes 4.15).
-     - Rows dll_ramp_tracking and dll_ramp_lock of ``make sequences``, outside CI (design notes 4.23).
+     - Rows dll_ramp_tracking and dll_ramp_lock of the project's configuration, in CI again (design notes
+       4.25).
    * - DR30
      - The narrowest window is the tank's whole swing, so the pulse energy is about 1 fJ.
      - medium
@@ -320,3 +321,71 @@ reviewed again, the top bench's waveforms were read, and the pulse bench was run
      - high
      - Not built yet.
      - None yet.
+
+5. Review of the corners work
+=============================
+
+The DLL's corner work was read as a loop: the delay line was swept at the three corners and the loop's
+small-signal path was run again with the amplifier placed anywhere in the fine range. Seven findings
+came out, held in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR33
+     - The loop bench placed the amplifier only at the fine range's ends (1.33 to 2.05 ps/mV), while the
+       line's gain peaks near the preset (3.54 ps/mV at slow), where the loop had 37 degrees and rang
+       with a 62 ns period.
+     - high
+     - RZ CC set on the A filter's time constant and CC for the crossover at the lowest gain, output
+       mirror with a quarter of the gate area (design notes 4.27). The amplifier's gm still moves 1.8
+       times over the corners.
+     - Loop bench at the VCTL of the highest gain and both range ends, one bit of latency (row
+       ea_phase_margin, time_constant_ns printed); dll bench at slow.
+   * - DR34
+     - The preset sat at 0.71 V at every corner, a third of the fine range from its short end, with 298
+       ps below it at fast.
+     - high
+     - A fourth starved stage and a preset from a copy of the line's control device at a fixed ratio of
+       IREF, which lands in the middle of the delay range at every corner (design notes 4.26).
+     - delay_line bench prints fine_down_ps and fine_up_ps at the three corners (rows coarse_step_error
+       and fine_gain_spread); top bench at fast.
+   * - DR35
+     - From tank phase 90 at slow the first coarse choice falls in the detector's dead zone, and only a
+       retry 64 end readings later locks.
+     - high
+     - A retry now comes after 32 end readings (design notes 4.24). The sampler's delay is not yet taken
+       from the arming chain.
+     - Rows dll_lock_extremes and dll_worst_start at slow and fast.
+   * - DR36
+     - The closing and opening edges are matched by a skew of gate sizes fitted at typical, which reads
+       17 ps the wrong way at fast and about 120 ps apart at slow.
+     - high
+     - Open: a servo on the two X polarities is being designed.
+     - phase_rising_ps and phase_falling_ps of the dll bench (rows dll_phase, dll_phase_extremes,
+       dll_mismatch_phase).
+   * - DR37
+     - LOCK rose a fixed 76 bit clocks after P, 376.5 ns after EN at typical and up to 411 ns at slow.
+     - medium
+     - A held low and FA and FB started alike while PRESET is high, release two clocks after the coarse
+       choice and LOCK after 40 readings (design notes 4.24).
+     - lock_ns of the top bench at the three corners, lock_flag_ns of the dll bench (row dll_lock_time).
+   * - DR38
+     - The supply ramp and the stopped tone left CI, and CI took 90 minutes on 8 cores.
+     - high
+     - Both cases start at LOCK and are rows of the project's configuration again; the dll runs stop once
+       VCTL settles and the top bench once its figures are in; CI prints each bench's CPU minutes
+       (design notes 4.25).
+     - Rows dll_ramp_tracking, dll_ramp_lock and dll_tone_restored; the CPU table that .ci/run prints.
+   * - DR39
+     - The band fraction's out_of_reach entries were sentences, which signoff reads as file names.
+     - low
+     - Three attempt records under doc/attempts, named by the locked row and the project's own.
+     - ``signoff lock`` and the rows band_fraction and pulse_band_fraction.
+

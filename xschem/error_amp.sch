@@ -95,11 +95,11 @@ C {lab_pin.sym} 920 930 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 880 960 0 0 {name=l60 lab=n3}
 C {lab_pin.sym} 920 990 0 0 {name=l61 lab=VCTL}
 C {lab_pin.sym} 920 960 0 0 {name=l62 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1200 960 0 0 {name=CC model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 960 0 0 {name=CC model=cap_cmim w=39.5u l=39.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 930 0 0 {name=l63 lab=cz}
 C {lab_pin.sym} 1200 990 0 0 {name=l64 lab=VSS}
-T {1.9 pF: sets the crossover at the lowest line gain} 1240 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 960 0 0 {name=RZ w=0.5u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {2.3 pF: crossover below the unexplained 12 ns pole at the highest gain, time constant within 60 ns at the lowest} 1240 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 960 0 0 {name=RZ w=0.5u l=12.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 930 0 0 {name=l65 lab=VCTL}
 C {lab_pin.sym} 1500 990 0 0 {name=l66 lab=cz}
 T {zero on the A filter's pole, rppd and cmim like RA and CA so it tracks the corner} 1540 1000 0 0 0.2 0.2 {}
