@@ -918,3 +918,72 @@ The amplifier's beta-multiplier bias does not hold its gm: 92 to 166 uS over the
 and 0 to 70 C (scratch run, amplifier alone, VCTL at 0.65 V), so the loop-gain spread is not the
 line's alone. The start-up bench holds bias_ratio at 0.97, 0.97 and 1.00 at slow, typical and fast,
 and the start-up bleed fault still reads 0.0015 at slow.
+
+4.28 The merged DLL at three corners
+------------------------------------
+
+With the release of section 4.24, the centred range of section 4.26 and the compensation of section
+4.27 together, the loop bench read 51.8, 43.3 and 47.1 degrees at typical, slow and fast at the line's
+highest gain (3.12 ps/mV at 0.534 V, 4.24 ps/mV at 0.565 V, 2.75 ps/mV at 0.457 V), because the fourth
+stage raised the highest gain at slow. CC went from 1.9 to 2.3 pF (39.5 um square) and RZ from 15 to
+12.5 um, so that RZ CC still equals the A filter's time constant and the crossover at the highest gain
+moves from 9.7 to 8.3 MHz at slow. The loop bench then reads the figures below (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Margin at the highest gain
+     - Crossover there
+     - Margin at the low end, high end
+     - Time constant at the lowest gain
+   * - typical
+     - 57.8 degrees
+     - see the bench's log
+     - see the bench's log
+     - 47.8 ns
+   * - slow
+     - 50.8 degrees
+     - 8.31 MHz
+     - 56.8, 82.0 degrees
+     - 57.6 ns
+   * - fast
+     - 53.3 degrees
+     - see the bench's log
+     - see the bench's log
+     - 42.3 ns
+
+Before the CC change the dll bench at tank phase 0 (schematic, one run each) gave the figures below.
+The slow run no longer rings: VCTL settled within the stop rule, against the 62 ns cycling of section
+4.21, but its two polarities sit 60 ps apart, which is DR36's split, still open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst edge (ps)
+     - Rising, falling (ps)
+     - Lock time (ns)
+     - LOCK (ns)
+   * - typical
+     - 26.53
+     - 19.57, 26.53
+     - 160.64
+     - 245.33
+   * - slow
+     - 64.45
+     - 64.45, 3.99
+     - none (the rising edge stays outside 40 ps)
+     - 350.28
+   * - fast (range and release only, old compensation)
+     - -7.36
+     - -7.36, 5.83
+     - 115.77
+     - 227.84
+
+The top bench at typical (same tree, before the CC change) raised LOCK at 275.93 ns, sent its PRBS5
+period with no bit errors and 24.80 dB, drew 4.03 mW and read 1.36 V on the clipper's sg13_lv devices.
+Its switch closed 327.8 to 338.3 ps and opened 308.7 to 317.9 ps ahead of the tank current's rising
+crossing, about 35 ps more lead than the same bench before these changes (289.1 to 297.4 and 270.3 to
+276.9 ps), while the dll bench moved by about 10 ps. The lead never turns into lag, but the cause of
+the shift in the top bench is open.
