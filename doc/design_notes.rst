@@ -939,8 +939,8 @@ moves from 9.7 to 8.3 MHz at slow. The loop bench then reads the figures below (
      - Time constant at the lowest gain
    * - typical
      - 57.8 degrees
-     - see the bench's log
-     - see the bench's log
+     - 7.14 MHz
+     - 64.1, 77.6 degrees
      - 47.8 ns
    * - slow
      - 50.8 degrees
@@ -949,8 +949,8 @@ moves from 9.7 to 8.3 MHz at slow. The loop bench then reads the figures below (
      - 57.6 ns
    * - fast
      - 53.3 degrees
-     - see the bench's log
-     - see the bench's log
+     - 8.13 MHz
+     - 54.6, 75.2 degrees
      - 42.3 ns
 
 Before the CC change the dll bench at tank phase 0 (schematic, one run each) gave the figures below.
