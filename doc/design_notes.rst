@@ -987,3 +987,57 @@ Its switch closed 327.8 to 338.3 ps and opened 308.7 to 317.9 ps ahead of the ta
 crossing, about 35 ps more lead than the same bench before these changes (289.1 to 297.4 and 270.3 to
 276.9 ps), while the dll bench moved by about 10 ps. The lead never turns into lag, but the cause of
 the shift in the top bench is open.
+
+4.29 Edge split servo against P
+-------------------------------
+
+Each polarity of X got its own A filter (A steered by transmission gates on the X level into two
+20 kohm, 1 pF rppd and cap_cmim filters), and an OTA integrator on their difference (0.38 pF, 2.5 uA
+tail) drove a starve device in the switch and replica chains alike, with the skewed output stages and
+the 4.5 um driver PMOS of section 4.16 back to even sizes (11 MOS more). Three attempts were run on the
+dll bench (schematic, tank phase 0, no mismatch, on the release and range of before sections 4.24 to
+4.27), and in every run where VSK was saved it sat at the low end of its range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Corner
+     - Rising, falling (ps)
+     - LOCK (ns)
+   * - Starve on the opening edge, in the flip-flops' pull-ups
+     - typical
+     - +43.72, +28.62
+     - 372.11
+   * - Same
+     - slow
+     - +134.97, -33.96
+     - 402.74
+   * - Starve on the closing edge, in the SW and replica drivers' pull-ups (2 um)
+     - typical
+     - -109.32, +176.02
+     - 372.11
+   * - Same
+     - slow
+     - +517.52, -518.80 (two releases, no lock)
+     - none
+   * - Same
+     - fast
+     - -75.15, +105.70
+     - 358.99
+   * - Driver starves of 8 um
+     - typical
+     - -42.32, +101.47 (scratch copy of the deck that saves VSK)
+     - 376.48
+
+With the fitted skew the same case reads +15.76 and +16.39 ps, so the servo is not taken and the skew
+stays. The runs show why a servo against P cannot close the split. P comes from the PA's gate drive,
+which does not depend on the data, and X drives a dummy switch whose drain does not move, so such a
+servo removes only the flip-flops' and drivers' gate-delay asymmetry. The switch's Miller charge exists
+only on the real gate, and the tank current's earlier crossing once the switch is closed exists only
+in the tank. Together they left the real gate about 70 ps further apart than X at typical. The closing
+edge's servo must take its reference from the tank side, for example a comparator on the closed
+switch's drain against VREF_S, which follows the tank current's sign through the switch's on
+resistance and needs a clipper port. The opening edge can stay referenced to P, which tracks the open
+switch's tank current through the digitizer copy of section 4.17. The integrator must also hold while
+PRESET is high, which A held low (section 4.24) gives.

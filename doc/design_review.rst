@@ -367,7 +367,9 @@ came out, held in the table below.
      - The closing and opening edges are matched by a skew of gate sizes fitted at typical, which reads
        17 ps the wrong way at fast and about 120 ps apart at slow.
      - high
-     - Open: a servo on the two X polarities is being designed.
+     - Open. A servo on the two X polarities against P ran to its range end in three attempts, because
+       P cannot see the Miller and tank parts of the split; the closing edge needs a reference from
+       the tank side (design notes 4.29). The fitted skew stays.
      - phase_rising_ps and phase_falling_ps of the dll bench (rows dll_phase, dll_phase_extremes,
        dll_mismatch_phase).
    * - DR37
