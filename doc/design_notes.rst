@@ -1041,3 +1041,21 @@ switch's drain against VREF_S, which follows the tank current's sign through the
 resistance and needs a clipper port. The opening edge can stay referenced to P, which tracks the open
 switch's tank current through the digitizer copy of section 4.17. The integrator must also hold while
 PRESET is high, which A held low (section 4.24) gives.
+
+4.30 CI run of the merged DLL
+-----------------------------
+
+The fresh-clone CI run of this tree took 40 minutes on 8 cores and 254 CPU minutes (104 for the 24 dll
+runs of the specification's configuration, 71 for the 11 of the project's, 38 for the three top
+benches, 24 for the loop bench), against 90 minutes before. Every dll run but one stopped at its stop
+rule. The top bench locked and sent its PRBS5 period with no bit errors at every corner (LOCK at 275.9,
+271.6 and 254.1 ns at typical, slow and fast), so the prbs_errors, on_off and lv_rating rows are met at
+every corner (schematic).
+
+The tone-stop case relocked after a second release with its worst edge 39.65 ps off T/4. The ramp case
+at tank phase 290 did not lock at its first release: the retry after 32 end readings raised LOCK at
+450.8 ns, so the ramp started there. The loop then fell behind the ramp, the worst edge with LOCK high
+was 268.5 ps off T/4 and the run ended with the edges 99 and 102 ps off and still moving (dll bench,
+schematic, typical). Tank phase 290 lies outside the four phases of the lock rows, so the first
+choice's window at typical is not clear of the detector's dead zone either (DR35), and the loop's time
+constant at the lowest gain (47.8 ns) is too long for a 240 ns ramp of 0.24 V. Both stay open.
