@@ -44,6 +44,15 @@ def test_sample_keeps_only_ngspice(tmp_path):
     assert runtimes.sample(proc) == {(11, "/runs/a"): pytest.approx(60.0)}
 
 
+def test_sample_raises_on_garbled_stat(tmp_path):
+    proc = tmp_path / "proc"
+    proc.mkdir()
+    fake_proc(proc, [(11, "ngspice", 1, 0, "/runs/a")])
+    (proc / "11" / "stat").write_text("11 (ngspice) S 1")
+    with pytest.raises(ValueError):
+        runtimes.sample(proc)
+
+
 def test_minutes_by_bench_groups_runs(tmp_path):
     root = tmp_path / "signoff"
     rows = [

@@ -34,14 +34,16 @@ def sample(proc=Path("/proc"), command="ngspice"):
     for entry in proc.iterdir():
         if not entry.name.isdigit():
             continue
+        # A process that ends while it is read is skipped; a stat line that
+        # does not parse raises.
         try:
             if (entry / "comm").read_text().strip() != command:
                 continue
-            seconds = process_seconds((entry / "stat").read_text())
+            stat = (entry / "stat").read_text()
             folder = os.readlink(entry / "cwd")
-        except (OSError, ValueError):
+        except OSError:
             continue
-        found[(int(entry.name), folder)] = seconds
+        found[(int(entry.name), folder)] = process_seconds(stat)
     return found
 
 
@@ -79,7 +81,7 @@ def bench_of(folder, root):
     if len(parts) >= 3 and parts[1] == "spec":
         return f"{parts[0]}/{parts[2]}"
     if parts:
-        return f"{parts[0]}/{'/'.join(parts[1:2]) or 'other'}"
+        return f"{parts[0]}/other"
     return None
 
 
