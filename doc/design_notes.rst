@@ -1059,3 +1059,51 @@ was 268.5 ps off T/4 and the run ended with the edges 99 and 102 ps off and stil
 schematic, typical). Tank phase 290 lies outside the four phases of the lock rows, so the first
 choice's window at typical is not clear of the detector's dead zone either (DR35), and the loop's time
 constant at the lowest gain (47.8 ns) is too long for a 240 ns ramp of 0.24 V. Both stay open.
+
+4.31 Mismatch moves the tank current against P
+----------------------------------------------
+
+Four mismatch samples of the dll bench at slow, 1.08 V and 0 °C (seeds 1 to 4, tank phase 0,
+schematic) locked at the first release and settled, but mismatch acted on one edge far more than on the
+other. The table below gives each edge's error against T/4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Closing edge (ps)
+     - Opening edge (ps)
+     - Split (ps)
+   * - no mismatch
+     - 52.71
+     - -6.78
+     - 59.49
+   * - sample 1
+     - 79.44
+     - 66.58
+     - 13.51
+   * - sample 2
+     - 88.51
+     - -102.86
+     - 191.37
+   * - sample 3
+     - 53.94
+     - -17.29
+     - 71.23
+   * - sample 4
+     - 56.06
+     - -31.10
+     - 87.16
+
+Copies of the runs without mismatch and of sample 2 saved the internal nodes over their last 40 ns.
+The delays from SW to the switch gate differ by 26 ps on the closing edge and 4 ps on the opening
+edge, and the loop's X edges moved by 27 ps against the PA gate drive, so the gates account for little
+of the 132 ps by which the split grew. The tank current did. From the tank current's rising zero
+crossing to the next rising edge of the PA gate drive took 409 to 462 ps without mismatch and 331 to
+523 ps in sample 2. The preamplifier's mismatch raised the low level of the PA gate drive from 0.085 V
+to 0.225 V, the tank swing fell from 1.14 V to 0.95 V peak to peak and the clip node's swing in ones
+from 1.06 V to 0.76 V, so the clamps conduct less and the series tank's phase in ones moves against
+its phase in zeros. P, squared from the PA gate drive, cannot see this, and neither can a servo of
+the closing edge against the closed switch's drain alone, because the opening edge carries most of
+the spread. Either the opening edge also takes its reference from the tank side, or the tank's
+amplitude is held by a loop (the regulation that DR24 asks of the PA's ring-up would serve both).
