@@ -23,7 +23,7 @@ vctl vctl 0 0.7
 
 * Delay line, loaded by the data path
 xline vdd 0 en iref clk vctl coarse ckd delay_line
-xpath vdd 0 en clk ckd data sw x vdd data_path
+xpath vdd 0 en clk ckd data sw x data_path
 vdat data 0 0
 xsw sw 0 cap_cmim w=3.6u l=3.6u
 

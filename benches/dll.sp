@@ -101,7 +101,7 @@ cclip clip 0    100f
 
 * SW wire and clipper
 xswire sw 0 cap_cmim w=4u l=4u
-xclip vdd 0 en sw clip ant vref_h vref_l vref_s rep_h rep_l 0 gate clipper
+xclip vdd 0 en sw clip ant vref_h vref_l vref_s rep_h rep_l 0 clipper
 
 * shunt coil, Q of 15 at 4 GHz, antenna and pad
 lhp  ant hp1 {l_hp}
@@ -121,7 +121,7 @@ xvs  vdd 0 en iref_s lo_l vref_s vref_s vref_switch
 * ------------------------------------------------------------------------------
 * DLL
 * ------------------------------------------------------------------------------
-xdll vdd 0 en idly ipd clk drive data sw lock gate clip vref_s dll
+xdll vdd 0 en idly ipd clk drive data sw lock dll
 
 .csparam stop_ns    = {stop_ns}
 .csparam half       = {half}
@@ -131,7 +131,7 @@ xdll vdd 0 en idly ipd clk drive data sw lock gate clip vref_s dll
 .control
 set num_threads=1
 set wr_singlescale
-save i(vit) v(gate) v(lock) v(xdll.vctl) v(xdll.coarse) v(xdll.preset) v(seq)
+save i(vit) v(xclip.gate) v(lock) v(xdll.vctl) v(xdll.coarse) v(xdll.preset) v(seq)
 let t_stop = stop_ns * 1e-9
 
 let t_bit  = 4.3716e-9
@@ -202,6 +202,6 @@ end
 let change_ps = change * 1e12
 echo "settle_change_ps = $&change_ps"
 echo "settled = $&settled"
-wrdata dll.txt i(vit) v(gate) v(lock) v(xdll.vctl) v(xdll.coarse) v(xdll.preset) v(seq)
+wrdata dll.txt i(vit) v(xclip.gate) v(lock) v(xdll.vctl) v(xdll.coarse) v(xdll.preset) v(seq)
 .endc
 .end

@@ -71,7 +71,7 @@ vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p {BIT / 2 - 100e-12} {BIT})
 rclk clk_src clk 50
 vctl vctl 0 0.7
 xline vdd 0 en iref clk vctl 0 ckd delay_line
-xpath vdd 0 en clk ckd 0 sw x vdd data_path
+xpath vdd 0 en clk ckd 0 sw x data_path
 {CONTROL_POINTS}
 .control
 set num_threads=1

@@ -82,7 +82,7 @@ cclip clip  0     100f
 * ------------------------------------------------------------------------------
 * Clipper and L network
 * ------------------------------------------------------------------------------
-xclip vdd 0 en sw clip ant vref_h vref_l vref_s rep_h rep_l sub gate clipper
+xclip vdd 0 en sw clip ant vref_h vref_l vref_s rep_h rep_l sub clipper
 
 * shunt coil, Q of 15 at 4 GHz, antenna, pad and peak detector
 lhp   ant   hp1  {l_hp}
@@ -163,15 +163,15 @@ rsws  sws sw 50
 .control
 set num_threads=1
 save v(clip) v(ant) v(drive) v(sw) v(tank) i(vit) i(vdd) i(vsub)
-+ v(gate) v(xclip.swm) v(xclip.midh) v(xclip.midl)
++ v(xclip.gate) v(xclip.swm) v(xclip.midh) v(xclip.midl)
 + v(vref_h) v(vref_l) v(vref_s) v(xclip.shunt) v(xclip.cas) v(xpa.gate) v(xpa.bias)
 
 * all ones
 rusage time
 tran 10p $&ones_stop 0
 rusage time totiter traniter tranpoints
-meas tran d_close trig v(sw) val=0.6 td=4n rise=1 targ v(gate) val=0.6 td=4n rise=1
-meas tran d_open trig v(sw) val=0.6 td=4n fall=1 targ v(gate) val=0.6 td=4n fall=1
+meas tran d_close trig v(sw) val=0.6 td=4n rise=1 targ v(xclip.gate) val=0.6 td=4n rise=1
+meas tran d_open trig v(sw) val=0.6 td=4n fall=1 targ v(xclip.gate) val=0.6 td=4n fall=1
 meas tran t_rise when i(vit)=0 td=60n rise=1
 let tank_period = 1/915e6
 let t_next = t_rise - tank_period*floor((t_rise - 30e-9)/tank_period)
@@ -180,7 +180,7 @@ if ( d_close <= 0 ) | ( d_open <= 0 ) | ( t_rise < 60e-9 )
   quit 1
 end
 set wr_singlescale
-wrdata ones.dat v(clip) v(ant) v(drive) v(tank) i(vit) i(vdd) i(vsub) v(gate) v(xclip.swm) v(xclip.midh) v(xclip.midl) v(vref_h) v(vref_l) v(vref_s) v(sw) v(xclip.shunt) v(xclip.cas) v(xpa.gate) v(xpa.bias)
+wrdata ones.dat v(clip) v(ant) v(drive) v(tank) i(vit) i(vdd) i(vsub) v(xclip.gate) v(xclip.swm) v(xclip.midh) v(xclip.midl) v(vref_h) v(vref_l) v(vref_s) v(sw) v(xclip.shunt) v(xclip.cas) v(xpa.gate) v(xpa.bias)
 set t_next = "$&t_next"
 echo "$&d_close $&d_open $&t_rise" > timing.txt
 echo "$&ones_stop" > ones_stop.txt
@@ -193,7 +193,7 @@ alterparam d_close = $&d_close
 alterparam d_open = $&d_open
 reset
 tran 10p 110n 0
-wrdata pattern.dat v(clip) v(ant) v(drive) v(tank) i(vit) i(vdd) i(vsub) v(gate) v(xclip.swm) v(xclip.midh) v(xclip.midl) v(vref_h) v(vref_l) v(vref_s) v(sw) v(xclip.shunt) v(xclip.cas) v(xpa.gate) v(xpa.bias)
+wrdata pattern.dat v(clip) v(ant) v(drive) v(tank) i(vit) i(vdd) i(vsub) v(xclip.gate) v(xclip.swm) v(xclip.midh) v(xclip.midl) v(vref_h) v(vref_l) v(vref_s) v(sw) v(xclip.shunt) v(xclip.cas) v(xpa.gate) v(xpa.bias)
 echo "$t_next" >> timing.txt
 .endc
 

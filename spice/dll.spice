@@ -2,18 +2,15 @@
 * dll.spice : delay-locked loop of the OOK switch edge
 * ------------------------------------------------------------------------------
 
-.subckt dll VDD VSS EN IREF_DLY IREF_PD BIT_CLK DRIVE DATA SW LOCK GATE CLIP VREF_S
+.subckt dll VDD VSS EN IREF_DLY IREF_PD BIT_CLK DRIVE DATA SW LOCK
 
 * Delay line and data path
 xline   VDD VSS EN IREF_DLY BIT_CLK VCTL COARSE CKD   delay_line
-xpath   VDD VSS EN BIT_CLK CKD DATA SW X VSK           data_path
+xpath   VDD VSS EN BIT_CLK CKD DATA SW X               data_path
 
 * Phase detector and error amplifier
 xdetect VDD VSS EN IREF_PD DRIVE X PRESET VCTL FA FB LEAD PACT VEND BIT_CLK phase_detector
 xamp    VDD VSS EN FB FA VCTL                          error_amp
-
-* Closing-edge servo on the switch's own gate and the closed tank current
-xedge   VDD VSS IREF_PD PRESET GATE CLIP VREF_S VSK    edge_servo
 
 * Wire loads, 0.2 fF/um
 xwckd   CKD  VSS cap_cmim w=3u   l=3u      $ 14 fF, 70 um to data_path

@@ -23,7 +23,7 @@ xpa     VDD VSS EN I_PA DRIVE TANK pa
 * ------------------------------------------------------------------------------
 * Clipper and references
 * ------------------------------------------------------------------------------
-xclip   VDD VSS EN SW CLIP ANT VREF_H VREF_L VREF_S REP_H REP_L VSS GATE clipper
+xclip   VDD VSS EN SW CLIP ANT VREF_H VREF_L VREF_S REP_H REP_L VSS clipper
 
 xvh     VDD VSS EN I_VH TAP_H VREF_H REP_H HI_H LO_H vref_high
 xvl     VDD VSS EN I_VL TAP_L VREF_L REP_L HI_L LO_L vref_low
@@ -37,7 +37,7 @@ xdacl   VDD VSS EN HI_L LO_L CODE_LOW0 CODE_LOW1 CODE_LOW2 CODE_LOW3
 * ------------------------------------------------------------------------------
 * DLL
 * ------------------------------------------------------------------------------
-xdll    VDD VSS EN I_DLY I_PD BIT_CLK DRIVE DATA SW LOCK GATE CLIP VREF_S dll
+xdll    VDD VSS EN I_DLY I_PD BIT_CLK DRIVE DATA SW LOCK dll
 
 * ------------------------------------------------------------------------------
 * Calibration read-out, idle until the calibration logic exists

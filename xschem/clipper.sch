@@ -19,7 +19,6 @@ C {iopin.sym} -400 -240 0 0 {name=p9 lab=VREF_S}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=REP_H}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=REP_L}
 C {iopin.sym} -400 -180 0 0 {name=p12 lab=SUB}
-C {opin.sym} -400 -160 0 0 {name=p13 lab=GATE}
 T {upper stack} -40 -90 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=CLIP}

@@ -165,12 +165,15 @@ C {lab_pin.sym} 2420 930 0 0 {name=l121 lab=sc}
 C {lab_pin.sym} 2380 960 0 0 {name=l122 lab=sx2}
 C {lab_pin.sym} 2420 990 0 0 {name=l123 lab=VSS}
 C {lab_pin.sym} 2420 960 0 0 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 960 0 0 {name=MSOP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 960 0 0 {name=MSOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 930 0 0 {name=l125 lab=VDD}
 C {lab_pin.sym} 2680 960 0 0 {name=l126 lab=sqb}
 C {lab_pin.sym} 2720 990 0 0 {name=l127 lab=sq}
 C {lab_pin.sym} 2720 960 0 0 {name=l128 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 960 0 0 {name=MSON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 960 0 0 {name=MSON l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Output skewed on purpose: sq falls fast and rises slowly, so that the switch closes about 100 ps
+earlier against its opening than an even stage would. The closing is slowed by the switch's Miller
+charge, and the tank current crosses about 54 ps earlier once the switch is closed (dll bench, typical).} 2700 1040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3020 930 0 0 {name=l129 lab=sq}
 C {lab_pin.sym} 2980 960 0 0 {name=l130 lab=sqb}
 C {lab_pin.sym} 3020 990 0 0 {name=l131 lab=VSS}
@@ -187,9 +190,10 @@ C {lab_pin.sym} 3580 960 0 0 {name=l138 lab=sqb}
 C {lab_pin.sym} 3620 990 0 0 {name=l139 lab=VSS}
 C {lab_pin.sym} 3620 960 0 0 {name=l140 lab=VSS}
 T {Switch driver} -40 1170 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1280 0 0 {name=MWP1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1280 0 0 {name=MWP1 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4.5 um: rest of the edge skew} 40 1340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1250 0 0 {name=l141 lab=VDD}
-C {lab_pin.sym} -20 1280 0 0 {name=l142 lab=sqd}
+C {lab_pin.sym} -20 1280 0 0 {name=l142 lab=sq}
 C {lab_pin.sym} 20 1310 0 0 {name=l143 lab=SW}
 C {lab_pin.sym} 20 1280 0 0 {name=l144 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1280 0 0 {name=MWP2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -199,8 +203,8 @@ C {lab_pin.sym} 320 1310 0 0 {name=l147 lab=SW}
 C {lab_pin.sym} 320 1280 0 0 {name=l148 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1280 0 0 {name=MWN1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1250 0 0 {name=l149 lab=SW}
-C {lab_pin.sym} 580 1280 0 0 {name=l150 lab=sqd}
-C {lab_pin.sym} 620 1310 0 0 {name=l151 lab=wn1}
+C {lab_pin.sym} 580 1280 0 0 {name=l150 lab=sq}
+C {lab_pin.sym} 620 1310 0 0 {name=l151 lab=wn}
 C {lab_pin.sym} 620 1280 0 0 {name=l152 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1280 0 0 {name=MWN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1250 0 0 {name=l153 lab=wn}
@@ -254,20 +258,22 @@ C {lab_pin.sym} 2420 1570 0 0 {name=l189 lab=tc}
 C {lab_pin.sym} 2380 1600 0 0 {name=l190 lab=tx2}
 C {lab_pin.sym} 2420 1630 0 0 {name=l191 lab=VSS}
 C {lab_pin.sym} 2420 1600 0 0 {name=l192 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1600 0 0 {name=MTOP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1600 0 0 {name=MTOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 1570 0 0 {name=l193 lab=VDD}
 C {lab_pin.sym} 2680 1600 0 0 {name=l194 lab=tqb}
 C {lab_pin.sym} 2720 1630 0 0 {name=l195 lab=tq}
 C {lab_pin.sym} 2720 1600 0 0 {name=l196 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1600 0 0 {name=MTON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1600 0 0 {name=MTON l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {skewed as the switch flip-flop} 2700 1680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3020 1570 0 0 {name=l197 lab=tq}
 C {lab_pin.sym} 2980 1600 0 0 {name=l198 lab=tqb}
 C {lab_pin.sym} 3020 1630 0 0 {name=l199 lab=VSS}
 C {lab_pin.sym} 3020 1600 0 0 {name=l200 lab=VSS}
 T {Replica switch driver} -40 1810 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MVP1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MVP1 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as MWP1} 40 1980 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1890 0 0 {name=l201 lab=VDD}
-C {lab_pin.sym} -20 1920 0 0 {name=l202 lab=tqd}
+C {lab_pin.sym} -20 1920 0 0 {name=l202 lab=tq}
 C {lab_pin.sym} 20 1950 0 0 {name=l203 lab=rsw}
 C {lab_pin.sym} 20 1920 0 0 {name=l204 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1920 0 0 {name=MVP2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -277,8 +283,8 @@ C {lab_pin.sym} 320 1950 0 0 {name=l207 lab=rsw}
 C {lab_pin.sym} 320 1920 0 0 {name=l208 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1920 0 0 {name=MVN1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1890 0 0 {name=l209 lab=rsw}
-C {lab_pin.sym} 580 1920 0 0 {name=l210 lab=tqd}
-C {lab_pin.sym} 620 1950 0 0 {name=l211 lab=vn1}
+C {lab_pin.sym} 580 1920 0 0 {name=l210 lab=tq}
+C {lab_pin.sym} 620 1950 0 0 {name=l211 lab=vn}
 C {lab_pin.sym} 620 1920 0 0 {name=l212 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1920 0 0 {name=MVN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1890 0 0 {name=l213 lab=vn}
@@ -363,80 +369,3 @@ C {ipin.sym} -300 -320 0 0 {name=p5 lab=CKD}
 C {ipin.sym} -300 -300 0 0 {name=p6 lab=DATA}
 C {opin.sym} -300 -280 0 0 {name=p7 lab=SW}
 C {opin.sym} -300 -260 0 0 {name=p8 lab=X}
-T {Switch flip-flop output, two gates late} 3900 850 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3900 960 0 0 {name=MSA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3920 930 0 0 {name=l1001 lab=VDD}
-C {lab_pin.sym} 3880 960 0 0 {name=l1002 lab=sq}
-C {lab_pin.sym} 3920 990 0 0 {name=l1003 lab=sqa}
-C {lab_pin.sym} 3920 960 0 0 {name=l1004 lab=VDD}
-T {the early closing path leads by these two gates and the flip-flop} 3940 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 960 0 0 {name=MSA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 930 0 0 {name=l1005 lab=sqa}
-C {lab_pin.sym} 4180 960 0 0 {name=l1006 lab=sq}
-C {lab_pin.sym} 4220 990 0 0 {name=l1007 lab=VSS}
-C {lab_pin.sym} 4220 960 0 0 {name=l1008 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 960 0 0 {name=MSA3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4520 930 0 0 {name=l1009 lab=VDD}
-C {lab_pin.sym} 4480 960 0 0 {name=l1010 lab=sqa}
-C {lab_pin.sym} 4520 990 0 0 {name=l1011 lab=sqd}
-C {lab_pin.sym} 4520 960 0 0 {name=l1012 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 960 0 0 {name=MSA4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4820 930 0 0 {name=l1013 lab=sqd}
-C {lab_pin.sym} 4780 960 0 0 {name=l1014 lab=sqa}
-C {lab_pin.sym} 4820 990 0 0 {name=l1015 lab=VSS}
-C {lab_pin.sym} 4820 960 0 0 {name=l1016 lab=VSS}
-T {Early closing, starved by the edge servo} 1200 1170 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1280 0 0 {name=MWS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1250 0 0 {name=l1017 lab=VDD}
-C {lab_pin.sym} 1180 1280 0 0 {name=l1018 lab=VSK}
-C {lab_pin.sym} 1220 1310 0 0 {name=l1019 lab=se}
-C {lab_pin.sym} 1220 1280 0 0 {name=l1020 lab=VDD}
-T {VSK sets the closing edge} 1240 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1280 0 0 {name=MWE l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1250 0 0 {name=l1021 lab=se}
-C {lab_pin.sym} 1480 1280 0 0 {name=l1022 lab=sx2}
-C {lab_pin.sym} 1520 1310 0 0 {name=l1023 lab=SW}
-C {lab_pin.sym} 1520 1280 0 0 {name=l1024 lab=VDD}
-T {sx2 falls one gate after CKD when the switch is to close} 1540 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1280 0 0 {name=MWN3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1250 0 0 {name=l1025 lab=wn}
-C {lab_pin.sym} 1780 1280 0 0 {name=l1026 lab=sx2}
-C {lab_pin.sym} 1820 1310 0 0 {name=l1027 lab=wn1}
-C {lab_pin.sym} 1820 1280 0 0 {name=l1028 lab=VSS}
-T {no contention with the early pull-up} 1840 1320 0 0 0.2 0.2 {}
-T {Replica flip-flop output, two gates late} 3900 1490 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3900 1600 0 0 {name=MTA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3920 1570 0 0 {name=l1029 lab=VDD}
-C {lab_pin.sym} 3880 1600 0 0 {name=l1030 lab=tq}
-C {lab_pin.sym} 3920 1630 0 0 {name=l1031 lab=tqa}
-C {lab_pin.sym} 3920 1600 0 0 {name=l1032 lab=VDD}
-T {as MSA1 to MSA4} 3940 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1600 0 0 {name=MTA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 1570 0 0 {name=l1033 lab=tqa}
-C {lab_pin.sym} 4180 1600 0 0 {name=l1034 lab=tq}
-C {lab_pin.sym} 4220 1630 0 0 {name=l1035 lab=VSS}
-C {lab_pin.sym} 4220 1600 0 0 {name=l1036 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 1600 0 0 {name=MTA3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4520 1570 0 0 {name=l1037 lab=VDD}
-C {lab_pin.sym} 4480 1600 0 0 {name=l1038 lab=tqa}
-C {lab_pin.sym} 4520 1630 0 0 {name=l1039 lab=tqd}
-C {lab_pin.sym} 4520 1600 0 0 {name=l1040 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 1600 0 0 {name=MTA4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4820 1570 0 0 {name=l1041 lab=tqd}
-C {lab_pin.sym} 4780 1600 0 0 {name=l1042 lab=tqa}
-C {lab_pin.sym} 4820 1630 0 0 {name=l1043 lab=VSS}
-C {lab_pin.sym} 4820 1600 0 0 {name=l1044 lab=VSS}
-T {Replica of the early path, never on} 1500 1810 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1920 0 0 {name=MVE l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1890 0 0 {name=l1045 lab=VDD}
-C {lab_pin.sym} 1480 1920 0 0 {name=l1046 lab=VDD}
-C {lab_pin.sym} 1520 1950 0 0 {name=l1047 lab=rsw}
-C {lab_pin.sym} 1520 1920 0 0 {name=l1048 lab=VDD}
-T {drain load of MWE} 1540 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1920 0 0 {name=MVN3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1890 0 0 {name=l1049 lab=vn}
-C {lab_pin.sym} 1780 1920 0 0 {name=l1050 lab=VDD}
-C {lab_pin.sym} 1820 1950 0 0 {name=l1051 lab=vn1}
-C {lab_pin.sym} 1820 1920 0 0 {name=l1052 lab=VSS}
-T {as MWN3, so the opening edges match} 1840 1960 0 0 0.2 0.2 {}
-C {ipin.sym} -300 -240 0 0 {name=p9 lab=VSK}
