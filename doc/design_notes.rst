@@ -1107,3 +1107,63 @@ its phase in zeros. P, squared from the PA gate drive, cannot see this, and neit
 the closing edge against the closed switch's drain alone, because the opening edge carries most of
 the spread. Either the opening edge also takes its reference from the tank side, or the tank's
 amplitude is held by a loop (the regulation that DR24 asks of the PA's ring-up would serve both).
+
+4.32 Edge split servo against the closed tank current
+-----------------------------------------------------
+
+A closing-edge servo was built as a leaf of its own (edge_servo). A comparator of CLIP against VREF_S
+follows the tank current's sign while the switch is closed, with a three times larger swing than the
+switch's drain and no new sense port. Three latches, cleared while the switch is open, mark the first
+rising crossing after the closing edge and the end of the first positive half wave. A charge pump
+sources 20 µA from the closing edge to that crossing and sinks 10 µA over the half wave into 0.2 pF
+(VSK), which is held at VSS while PRESET is high. In data_path the skew of section 4.16 went back to
+even sizes, an early pull-up on SW, driven from the switch flip-flop one gate after CKD, is starved by
+VSK, and the replica copies its loads. This added 51 MOS (640 at the top level). The dll bench at tank
+phase 0 gave the figures below (schematic; the two servo designs are commits on the project's history
+and run with the dll bench's usual command).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Corner
+     - Closing, opening edge (ps)
+     - Lock time (ns)
+     - LOCK (ns)
+   * - fitted skew
+     - typical
+     - +19.84, +26.70
+     - 169.37
+     - 245.33
+   * - servo, PMOS-pair comparator
+     - typical
+     - -99.50, +70.97
+     - none
+     - 245.34
+   * - servo, common-gate comparator
+     - typical
+     - -101.25, +70.88
+     - none
+     - 249.70
+   * - servo, PMOS-pair comparator
+     - slow
+     - -122.57, +63.77
+     - none
+     - 271.59
+
+The early path moved the closing edge from +294 to -99 ps as VSK rose from 0 to 1.2 V, so the actuator
+works. The detector drove VSK to the top of its range in every run, because neither comparator could
+time a ±60 mV sine at 915 MHz. The PMOS pair lagged by about a quarter period, and the common-gate stage
+had a gain of about 4 and never crossed the next inverter's threshold. The sensed crossing is also
+biased. The lower stack's current flows through the closed switch, so CLIP - VREF_S averages +15 mV
+at typical, and its first rising crossing comes 5 to 40 ps before the series tank current's. Read
+from the same typical run, an exact sample T/4 after the closing edge, corrected for that mean, would
+hold the closing edge 20 to 30 ps late, and a pair of samples at T/4 and 3T/4 would hold it 66 ps late
+(about 75 ps at slow). While the closing edge passed through T/4 (+33 to -67 ps at typical), the
+opening edge read +57 to +83 ps, because the main loop centres the mean of both X polarities and the
+even sizes moved the real opening edge about 30 ps against that mean. The servo was not taken and the
+fitted skew stays. Two changes would have to come first: the phase detector locks on X's opening
+polarity alone (A and B at half rate keep their weights), and the closing edge gets a sampled detector
+strobed by a delay locked to the tank period, with the closed state's mean removed. Such a detector
+needs about 60 to 70 MOS, more than the ceiling leaves, and section 4.31 shows that mismatch moves the
+opening edge's target through the tank's amplitude as well.
