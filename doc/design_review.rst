@@ -368,8 +368,10 @@ came out, held in the table below.
        17 ps the wrong way at fast and about 120 ps apart at slow.
      - high
      - Open. A servo on the two X polarities against P ran to its range end in three attempts, because
-       P cannot see the Miller and tank parts of the split; the closing edge needs a reference from
-       the tank side (design notes 4.29). The fitted skew stays.
+       P cannot see the Miller and tank parts of the split (design notes 4.29). Two servos of the
+       closing edge against the closed tank current failed on their comparators and on the opening
+       edge (4.32), and mismatch moves the opening edge's target through the PA drive's amplitude
+       (4.31). The fitted skew stays.
      - phase_rising_ps and phase_falling_ps of the dll bench (rows dll_phase, dll_phase_extremes,
        dll_mismatch_phase).
    * - DR37
