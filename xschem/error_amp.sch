@@ -5,39 +5,55 @@ V {}
 S {}
 E {}
 T {error_amp.sch : self-biased PMOS-input error amplifier} -300 -520 0 0 0.4 0.4 {}
-T {Self-biased reference} -40 -110 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Constant-gm reference} -40 -110 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB1 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pb}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=pb}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MB2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MB2 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=rs}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=pb}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=nb}
-C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MB3 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 0 0 0 {name=l8 lab=rs}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MB3 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=pb}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=nb}
-C {lab_pin.sym} 620 30 0 0 {name=l11 lab=rs}
+C {lab_pin.sym} 620 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
-T {4x MB4} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MB4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MB4 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=nb}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=nb}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RB w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RB w=0.5u l=32u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l17 lab=rs}
-C {lab_pin.sym} 1200 30 0 0 {name=l18 lab=VSS}
-T {sets 5 uA} 1240 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 30 0 0 {name=l18 lab=VDD}
+T {MB2 is four MB1 on RB, so gm of MB1 is set by RB alone. MB1 runs at the input pair's W/L per current, so M1 and M2 keep that gm over corners} 1240 40 0 0 0.2 0.2 {}
+T {long NMOS mirror: little change with the supply} 640 40 0 0 0.2 0.2 {}
 T {Start-up and enable} -40 210 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=MS1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l19 lab=pb}
 C {lab_pin.sym} -20 320 0 0 {name=l20 lab=EN}
-C {lab_pin.sym} 20 350 0 0 {name=l21 lab=nb}
+C {lab_pin.sym} 20 350 0 0 {name=l21 lab=sx}
 C {lab_pin.sym} 20 320 0 0 {name=l22 lab=VSS}
-T {bleeds pb into nb: microamps when off, little once pb and nb settle} 40 360 0 0 0.2 0.2 {}
+T {pulls pb down while EN is high and sy is high} 40 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 460 0 0 {name=MS2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 430 0 0 {name=l69 lab=sx}
+C {lab_pin.sym} -20 460 0 0 {name=l70 lab=sy}
+C {lab_pin.sym} 20 490 0 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 20 460 0 0 {name=l72 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 320 0 0 {name=MS3 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 290 0 0 {name=l73 lab=VDD}
+C {lab_pin.sym} 580 320 0 0 {name=l74 lab=nb}
+C {lab_pin.sym} 620 350 0 0 {name=l75 lab=sy}
+C {lab_pin.sym} 620 320 0 0 {name=l76 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 460 0 0 {name=MS4 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 430 0 0 {name=l77 lab=sy}
+C {lab_pin.sym} 580 460 0 0 {name=l78 lab=nb}
+C {lab_pin.sym} 620 490 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 620 460 0 0 {name=l80 lab=VSS}
+T {sy falls once nb carries half of MB4's current through MS4, which outruns the weak MS3 at every corner, so the bleed stops and draws nothing} 640 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 320 0 0 {name=ME1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 290 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 280 320 0 0 {name=l24 lab=EN}
@@ -66,12 +82,12 @@ C {lab_pin.sym} 920 610 0 0 {name=l39 lab=n2}
 C {lab_pin.sym} 880 640 0 0 {name=l40 lab=n2}
 C {lab_pin.sym} 920 670 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 920 640 0 0 {name=l42 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 640 0 0 {name=M5 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 640 0 0 {name=M5 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 610 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 1180 640 0 0 {name=l44 lab=pb}
 C {lab_pin.sym} 1220 670 0 0 {name=l45 lab=tail}
 C {lab_pin.sym} 1220 640 0 0 {name=l46 lab=VDD}
-T {10 uA tail} 1240 680 0 0 0.2 0.2 {}
+T {8x MB1 at its L, about 10 uA tail} 1240 680 0 0 0.2 0.2 {}
 T {Current outputs} -40 850 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=M6 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l47 lab=VCTL}
@@ -95,11 +111,11 @@ C {lab_pin.sym} 920 930 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 880 960 0 0 {name=l60 lab=n3}
 C {lab_pin.sym} 920 990 0 0 {name=l61 lab=VCTL}
 C {lab_pin.sym} 920 960 0 0 {name=l62 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1200 960 0 0 {name=CC model=cap_cmim w=39.5u l=39.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 960 0 0 {name=CC model=cap_cmim w=40.5u l=40.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 930 0 0 {name=l63 lab=cz}
 C {lab_pin.sym} 1200 990 0 0 {name=l64 lab=VSS}
-T {2.3 pF: crossover below the unexplained 12 ns pole at the highest gain, time constant within 60 ns at the lowest} 1240 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 960 0 0 {name=RZ w=0.5u l=12.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {2.4 pF: 45 degrees with a small guard at slow's highest gain, which sets the time constant at the lowest gain. The mirror poles at n1 to n3 cost about 20 degrees there} 1240 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 960 0 0 {name=RZ w=0.5u l=11.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 930 0 0 {name=l65 lab=VCTL}
 C {lab_pin.sym} 1500 990 0 0 {name=l66 lab=cz}
 T {zero on the A filter's pole, rppd and cmim like RA and CA so it tracks the corner} 1540 1000 0 0 0.2 0.2 {}

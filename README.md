@@ -86,7 +86,7 @@ below come from the netlists (`python3 -m wetpulse.netlists`).
 | comparator | 16 |
 | data_path | 66 |
 | delay_line | 48 |
-| error_amp | 15 |
+| error_amp | 18 |
 | pa | 4 |
 | peak_detector | 14 |
 | phase_detector | 136 |
@@ -95,7 +95,7 @@ below come from the netlists (`python3 -m wetpulse.netlists`).
 | vref_high | 12 |
 | vref_low | 11 |
 | vref_switch | 9 |
-| wetpulse (top level) | 589 |
+| wetpulse (top level) | 592 |
 
 The top level counts the DLL level's LOCK buffer and the buffers of its logic bridges (12 MOS) besides
 its leaves, and stays under the
