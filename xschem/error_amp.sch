@@ -29,7 +29,7 @@ C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RB w=0.5u l=32u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l17 lab=rs}
 C {lab_pin.sym} 1200 30 0 0 {name=l18 lab=VDD}
-T {MB2 is four MB1 on RB, so gm of MB1 is set by RB alone. MB1 runs at the input pair's W/L per current, so M1 and M2 keep that gm over corners} 1240 40 0 0 0.2 0.2 {}
+T {MB2 is four MB1 on RB, so the gm of MB1 is set by RB alone. MB1 runs at the input pair's current per W/L (5 uA at typical), so M1 and M2 keep twice that gm over corners} 1240 40 0 0 0.2 0.2 {}
 T {long NMOS mirror: little change with the supply} 640 40 0 0 0.2 0.2 {}
 T {Start-up and enable} -40 210 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=MS1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 620 430 0 0 {name=l77 lab=sy}
 C {lab_pin.sym} 580 460 0 0 {name=l78 lab=nb}
 C {lab_pin.sym} 620 490 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 620 460 0 0 {name=l80 lab=VSS}
-T {sy falls once nb carries half of MB4's current through MS4, which outruns the weak MS3 at every corner, so the bleed stops and draws nothing} 640 500 0 0 0.2 0.2 {}
+T {MS4 mirrors half of MB4's current and outruns the weak MS3 once the reference runs, so sy falls and the bleed stops at every corner} 640 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 320 0 0 {name=ME1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 290 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 280 320 0 0 {name=l24 lab=EN}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 20 610 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} -20 640 0 0 {name=l28 lab=INM}
 C {lab_pin.sym} 20 670 0 0 {name=l29 lab=n1}
 C {lab_pin.sym} 20 640 0 0 {name=l30 lab=VDD}
-T {weak inversion for gm, 80 um2 for offset} 40 680 0 0 0.2 0.2 {}
+T {moderate inversion for gm, 80 um2 for offset} 40 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 640 0 0 {name=M2 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 610 0 0 {name=l31 lab=tail}
 C {lab_pin.sym} 280 640 0 0 {name=l32 lab=INP}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 1220 610 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 1180 640 0 0 {name=l44 lab=pb}
 C {lab_pin.sym} 1220 670 0 0 {name=l45 lab=tail}
 C {lab_pin.sym} 1220 640 0 0 {name=l46 lab=VDD}
-T {8x MB1 at its L, about 10 uA tail} 1240 680 0 0 0.2 0.2 {}
+T {4x MB1 at its L, 20 uA tail at typical} 1240 680 0 0 0.2 0.2 {}
 T {Current outputs} -40 850 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=M6 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l47 lab=VCTL}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 920 960 0 0 {name=l62 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 1200 960 0 0 {name=CC model=cap_cmim w=40.5u l=40.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 930 0 0 {name=l63 lab=cz}
 C {lab_pin.sym} 1200 990 0 0 {name=l64 lab=VSS}
-T {2.4 pF: 45 degrees with a small guard at slow's highest gain, which sets the time constant at the lowest gain. The mirror poles at n1 to n3 cost about 20 degrees there} 1240 1000 0 0 0.2 0.2 {}
+T {2.4 pF: 45 degrees with a small guard at slow's highest gain, which sets the time constant at the lowest gain. The mirror poles at n1 to n3 cost 20 to 30 degrees there} 1240 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 960 0 0 {name=RZ w=0.5u l=11.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 930 0 0 {name=l65 lab=VCTL}
 C {lab_pin.sym} 1500 990 0 0 {name=l66 lab=cz}
