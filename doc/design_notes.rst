@@ -1167,3 +1167,86 @@ polarity alone (A and B at half rate keep their weights), and the closing edge g
 strobed by a delay locked to the tank period, with the closed state's mean removed. Such a detector
 needs about 60 to 70 MOS, more than the ceiling leaves, and section 4.31 shows that mismatch moves the
 opening edge's target through the tank's amplitude as well.
+
+4.33 Constant-gm error amplifier
+--------------------------------
+
+The error amplifier's reference was a beta-multiplier on NMOS, while its gm comes from the PMOS input
+pair in moderate inversion, so the pair's gm followed neither. It ranged from 92 to 166 uS over the
+three processes and 0 to 70 °C. The reference is now a PMOS beta-multiplier. MB2, four times MB1, sits
+on RB (rppd 0.5 x 32 um) at VDD, and MB1 runs at the input pair's current per W/L (5 uA at typical), so
+the gm of M1 and M2 is a fixed multiple of MB1's, which RB alone sets. The tail M5 is four MB1 at the
+same length, and the NMOS mirror is 2/4 um to keep the supply's effect small. The start-up bleed used
+to carry about 1.4 uA from pb into nb at all times, which moved gm with the supply. It now runs to VSS
+through MS2, whose gate MS4 pulls low once nb carries current, so it draws nothing after start-up. The
+cell has 18 MOS and the top level 592.
+
+A scratch deck with the amplifier alone (VCTL at 0.65 V, inputs at VDD/16, schematic) gave the gm
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Before (uS)
+     - After (uS)
+   * - typical
+     - 124.7
+     - 148.1
+   * - slow
+     - 96.8
+     - 128.1
+   * - fast
+     - 147.5
+     - 165.0
+   * - typical at 1.08 V
+     - 109.5
+     - 141.2
+   * - typical at 1.32 V
+     - 139.6
+     - 154.1
+
+With rppd at its typical sheet, ss and ff read 137.5 and 154.0 uS, so most of what is left is RB's
+corner, which RA, RZ and the A filter's pole share. The amplifier starts from EN at every corner, and
+pb settles within 5 mV in 49, 73 and 56 ns at typical, slow and fast (41, 55 and 37 ns before). It
+draws 6, 0.5 and 99 nA with EN low. Its offset is 1.45 mV (1 sigma, 60 fixed seeds at typical, against
+1.42 mV with the same draws before), still above the 1 mV budget.
+
+The excess phase that section 4.27 left open is the amplifier's own. With VCTL held, its
+transconductance lags 19 degrees at 7.3 MHz through the mirror nodes. Mirrors of 4/2 um gave back 9
+degrees but double the NMOS mirrors' share of the offset, and were not taken. CC was set for the slow
+corner's highest gain, where 2.3 pF read 44.5 degrees with the new gm. It is now 2.4 pF (40.5 um square)
+with RZ at 11.9 um, so RZ CC stays on the A filter's time constant. The loop bench then reads the
+figures below (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Margin at the highest gain
+     - Crossover there
+     - Margin at the low end, high end
+     - Time constant at the lowest gain
+   * - typical
+     - 56.4 degrees
+     - 7.98 MHz
+     - 62.8, 77.1 degrees
+     - 42.8 ns
+   * - slow
+     - 46.5 degrees
+     - 10.28 MHz
+     - 52.9, 81.9 degrees
+     - 47.2 ns
+   * - fast
+     - 53.3 degrees
+     - 8.54 MHz
+     - 54.5, 75.2 degrees
+     - 40.4 ns
+
+The dll bench at tank phase 0 (schematic, one run each) read 25.99 ps at typical, 51.58 ps at slow (the
+polarity split of DR36) and 7.31 ps at fast, each locking at its first release. The ramp case at typical
+and tank phase 0 read 280.81 ps against 40 ps (290.34 ps with the old amplifier). While the supply
+falls, the loop lags by 20 to 57 ps. Within 35 ns after the supply turns at 1.08 V, the switch edge
+moves 278 ps earlier against the bit clock while VCTL moves by 13 mV at most, and the loop then removes
+the jump with a time constant of about 47 ns. The X path answers the supply's slope, which no loop
+speed covers.
