@@ -29,27 +29,62 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=de}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=EN}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=VSS}
-T {Sampler data: !P two gates late} -40 210 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=MDL1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 290 0 0 {name=l17 lab=VDD}
-C {lab_pin.sym} -20 320 0 0 {name=l18 lab=pb}
-C {lab_pin.sym} 20 350 0 0 {name=l19 lab=d2}
-C {lab_pin.sym} 20 320 0 0 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 320 0 0 {name=MDL1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 290 0 0 {name=l21 lab=d2}
-C {lab_pin.sym} 280 320 0 0 {name=l22 lab=pb}
-C {lab_pin.sym} 320 350 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 320 320 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 320 0 0 {name=MDL2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 290 0 0 {name=l27 lab=VDD}
-C {lab_pin.sym} 880 320 0 0 {name=l28 lab=d2}
-C {lab_pin.sym} 920 350 0 0 {name=l29 lab=pd1}
-C {lab_pin.sym} 920 320 0 0 {name=l30 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 320 0 0 {name=MDL2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 290 0 0 {name=l31 lab=pd1}
-C {lab_pin.sym} 1180 320 0 0 {name=l32 lab=d2}
-C {lab_pin.sym} 1220 350 0 0 {name=l33 lab=VSS}
-C {lab_pin.sym} 1220 320 0 0 {name=l34 lab=VSS}
+T {Sampler clock} -40 210 0 0 0.35 0.35 {}
+T {sck follows rp, which arms the P flip-flop, by three gates, and the sampler reads pbd, whose next gate clocks it,
+so tau_d lies a fixed number of gates after the flip-flop's race point at every corner} -40 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=MSC1P l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 290 0 0 {name=l_MSC1P_t lab=VDD}
+C {lab_pin.sym} -20 320 0 0 {name=l_MSC1P_g lab=rp}
+C {lab_pin.sym} 20 350 0 0 {name=l_MSC1P_b lab=sd1}
+C {lab_pin.sym} 20 320 0 0 {name=l_MSC1P_w lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 320 0 0 {name=MSC1N l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 290 0 0 {name=l_MSC1N_t lab=sd1}
+C {lab_pin.sym} 280 320 0 0 {name=l_MSC1N_g lab=rp}
+C {lab_pin.sym} 320 350 0 0 {name=l_MSC1N_b lab=VSS}
+C {lab_pin.sym} 320 320 0 0 {name=l_MSC1N_w lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 320 0 0 {name=MSC2P l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 290 0 0 {name=l_MSC2P_t lab=VDD}
+C {lab_pin.sym} 580 320 0 0 {name=l_MSC2P_g lab=sd1}
+C {lab_pin.sym} 620 350 0 0 {name=l_MSC2P_b lab=sd2}
+C {lab_pin.sym} 620 320 0 0 {name=l_MSC2P_w lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 320 0 0 {name=MSC2N l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 290 0 0 {name=l_MSC2N_t lab=sd2}
+C {lab_pin.sym} 880 320 0 0 {name=l_MSC2N_g lab=sd1}
+C {lab_pin.sym} 920 350 0 0 {name=l_MSC2N_b lab=VSS}
+C {lab_pin.sym} 920 320 0 0 {name=l_MSC2N_w lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 320 0 0 {name=MSC3P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 290 0 0 {name=l_MSC3P_t lab=VDD}
+C {lab_pin.sym} 1180 320 0 0 {name=l_MSC3P_g lab=sd2}
+C {lab_pin.sym} 1220 350 0 0 {name=l_MSC3P_b lab=sck}
+C {lab_pin.sym} 1220 320 0 0 {name=l_MSC3P_w lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 320 0 0 {name=MSC3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 290 0 0 {name=l_MSC3N_t lab=sck}
+C {lab_pin.sym} 1480 320 0 0 {name=l_MSC3N_g lab=sd2}
+C {lab_pin.sym} 1520 350 0 0 {name=l_MSC3N_b lab=VSS}
+C {lab_pin.sym} 1520 320 0 0 {name=l_MSC3N_w lab=VSS}
+T {two L = 0.25 um stages: 130 ps past the race at typical, 190 ps at slow, above the polarity split and setup} 40 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 320 0 0 {name=MQDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 290 0 0 {name=l_MQDP_t lab=VDD}
+C {lab_pin.sym} 1780 320 0 0 {name=l_MQDP_g lab=qxd}
+C {lab_pin.sym} 1820 350 0 0 {name=l_MQDP_b lab=VDD}
+C {lab_pin.sym} 1820 320 0 0 {name=l_MQDP_w lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 320 0 0 {name=MQDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 290 0 0 {name=l_MQDN_t lab=VSS}
+C {lab_pin.sym} 2080 320 0 0 {name=l_MQDN_g lab=qxd}
+C {lab_pin.sym} 2120 350 0 0 {name=l_MQDN_b lab=VSS}
+C {lab_pin.sym} 2120 320 0 0 {name=l_MQDN_w lab=VSS}
+T {sampler data input's load copied onto qxd} 1840 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 320 0 0 {name=MPDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 290 0 0 {name=l_MPDP_t lab=VDD}
+C {lab_pin.sym} 2380 320 0 0 {name=l_MPDP_g lab=pb}
+C {lab_pin.sym} 2420 350 0 0 {name=l_MPDP_b lab=VDD}
+C {lab_pin.sym} 2420 320 0 0 {name=l_MPDP_w lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 320 0 0 {name=MPDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 290 0 0 {name=l_MPDN_t lab=VSS}
+C {lab_pin.sym} 2680 320 0 0 {name=l_MPDN_g lab=pb}
+C {lab_pin.sym} 2720 350 0 0 {name=l_MPDN_b lab=VSS}
+C {lab_pin.sym} 2720 320 0 0 {name=l_MPDN_w lab=VSS}
+T {keeps pb's load, with which A's two paths were balanced} 2440 370 0 0 0.2 0.2 {}
 T {P and X clocks} -40 530 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MPBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 610 0 0 {name=l35 lab=VDD}
@@ -253,16 +288,17 @@ C {lab_pin.sym} 920 1250 0 0 {name=l183 lab=qxn}
 C {lab_pin.sym} 880 1280 0 0 {name=l184 lab=qxf}
 C {lab_pin.sym} 920 1310 0 0 {name=l185 lab=VSS}
 C {lab_pin.sym} 920 1280 0 0 {name=l186 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1280 0 0 {name=MRPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1280 0 0 {name=MRPP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1250 0 0 {name=l187 lab=VDD}
 C {lab_pin.sym} 1180 1280 0 0 {name=l188 lab=qx}
 C {lab_pin.sym} 1220 1310 0 0 {name=l189 lab=rp}
 C {lab_pin.sym} 1220 1280 0 0 {name=l190 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1280 0 0 {name=MRPN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1280 0 0 {name=MRPN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1250 0 0 {name=l191 lab=rp}
 C {lab_pin.sym} 1480 1280 0 0 {name=l192 lab=qx}
 C {lab_pin.sym} 1520 1310 0 0 {name=l193 lab=VSS}
 C {lab_pin.sym} 1520 1280 0 0 {name=l194 lab=VSS}
+T {3 um / 1.5 um: keeps qx's load, with which A's two paths were balanced} 1240 1320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1280 0 0 {name=MQPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1250 0 0 {name=l195 lab=VDD}
 C {lab_pin.sym} 1780 1280 0 0 {name=l196 lab=qpr}
@@ -400,25 +436,26 @@ C {sg13g2_pr/cap_cmim.sym} 1500 1600 0 0 {name=CB model=cap_cmim w=20.9u l=20.9u
 C {lab_pin.sym} 1500 1570 0 0 {name=l277 lab=FB}
 C {lab_pin.sym} 1500 1630 0 0 {name=l278 lab=VSS}
 T {0.65 pF: 15 kohm of the divider gives the 10 ns of FA, so both start alike at release} 1540 1640 0 0 0.2 0.2 {}
+T {data from pbd, clocked by sck} 1240 1960 0 0 0.2 0.2 {}
 T {Quarter-period sampler} -40 1810 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1920 0 0 {name=MS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1890 0 0 {name=l295 lab=VDD}
-C {lab_pin.sym} 1180 1920 0 0 {name=l296 lab=s2}
+C {lab_pin.sym} 1180 1920 0 0 {name=l296 lab=pbd}
 C {lab_pin.sym} 1220 1950 0 0 {name=l297 lab=sa}
 C {lab_pin.sym} 1220 1920 0 0 {name=l298 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1920 0 0 {name=MS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1890 0 0 {name=l299 lab=sa}
-C {lab_pin.sym} 1480 1920 0 0 {name=l300 lab=qx}
+C {lab_pin.sym} 1480 1920 0 0 {name=l300 lab=sck}
 C {lab_pin.sym} 1520 1950 0 0 {name=l301 lab=sx1}
 C {lab_pin.sym} 1520 1920 0 0 {name=l302 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1920 0 0 {name=MS3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1890 0 0 {name=l303 lab=sx1}
-C {lab_pin.sym} 1780 1920 0 0 {name=l304 lab=s2}
+C {lab_pin.sym} 1780 1920 0 0 {name=l304 lab=pbd}
 C {lab_pin.sym} 1820 1950 0 0 {name=l305 lab=VSS}
 C {lab_pin.sym} 1820 1920 0 0 {name=l306 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1920 0 0 {name=MS4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1890 0 0 {name=l307 lab=VDD}
-C {lab_pin.sym} 2080 1920 0 0 {name=l308 lab=qx}
+C {lab_pin.sym} 2080 1920 0 0 {name=l308 lab=sck}
 C {lab_pin.sym} 2120 1950 0 0 {name=l309 lab=sx2}
 C {lab_pin.sym} 2120 1920 0 0 {name=l310 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1920 0 0 {name=MS5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -428,7 +465,7 @@ C {lab_pin.sym} 2420 1950 0 0 {name=l313 lab=sb}
 C {lab_pin.sym} 2420 1920 0 0 {name=l314 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1920 0 0 {name=MS6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 1890 0 0 {name=l315 lab=sb}
-C {lab_pin.sym} 2680 1920 0 0 {name=l316 lab=qx}
+C {lab_pin.sym} 2680 1920 0 0 {name=l316 lab=sck}
 C {lab_pin.sym} 2720 1950 0 0 {name=l317 lab=VSS}
 C {lab_pin.sym} 2720 1920 0 0 {name=l318 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1920 0 0 {name=MS7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -438,7 +475,7 @@ C {lab_pin.sym} 3020 1950 0 0 {name=l321 lab=sq}
 C {lab_pin.sym} 3020 1920 0 0 {name=l322 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 1920 0 0 {name=MS8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3320 1890 0 0 {name=l323 lab=sq}
-C {lab_pin.sym} 3280 1920 0 0 {name=l324 lab=qx}
+C {lab_pin.sym} 3280 1920 0 0 {name=l324 lab=sck}
 C {lab_pin.sym} 3320 1950 0 0 {name=l325 lab=sc2}
 C {lab_pin.sym} 3320 1920 0 0 {name=l326 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1920 0 0 {name=MS9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -731,27 +768,6 @@ C {lab_pin.sym} 2080 2960 0 0 {name=l962 lab=f3}
 C {lab_pin.sym} 2120 2990 0 0 {name=l963 lab=VSS}
 C {lab_pin.sym} 2120 2960 0 0 {name=l964 lab=VSS}
 T {L = 0.25 um: about 60 ps a stage, 250 ps in all, the same on both chains} 2400 2680 0 0 0.2 0.2 {}
-T {Sampler data chain: two more gates to set tau_d} 1200 3200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3340 0 0 {name=MSD1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 3310 0 0 {name=l969 lab=VDD}
-C {lab_pin.sym} 1180 3340 0 0 {name=l970 lab=pd1}
-C {lab_pin.sym} 1220 3370 0 0 {name=l971 lab=s1}
-C {lab_pin.sym} 1220 3340 0 0 {name=l972 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3340 0 0 {name=MSD1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 3310 0 0 {name=l973 lab=s1}
-C {lab_pin.sym} 1480 3340 0 0 {name=l974 lab=pd1}
-C {lab_pin.sym} 1520 3370 0 0 {name=l975 lab=VSS}
-C {lab_pin.sym} 1520 3340 0 0 {name=l976 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3340 0 0 {name=MSD2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 3310 0 0 {name=l977 lab=VDD}
-C {lab_pin.sym} 1780 3340 0 0 {name=l978 lab=s1}
-C {lab_pin.sym} 1820 3370 0 0 {name=l979 lab=s2}
-C {lab_pin.sym} 1820 3340 0 0 {name=l980 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3340 0 0 {name=MSD2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 3310 0 0 {name=l981 lab=s2}
-C {lab_pin.sym} 2080 3340 0 0 {name=l982 lab=s1}
-C {lab_pin.sym} 2120 3370 0 0 {name=l983 lab=VSS}
-C {lab_pin.sym} 2120 3340 0 0 {name=l984 lab=VSS}
 C {sg13g2_pr/rppd.sym} 2700 3340 0 0 {name=RB1B w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2700 3310 0 0 {name=l985 lab=rb1}
 C {lab_pin.sym} 2700 3370 0 0 {name=l986 lab=rb2}
