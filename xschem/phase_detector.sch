@@ -63,28 +63,6 @@ C {lab_pin.sym} 1480 320 0 0 {name=l_MSC3N_g lab=sd2}
 C {lab_pin.sym} 1520 350 0 0 {name=l_MSC3N_b lab=VSS}
 C {lab_pin.sym} 1520 320 0 0 {name=l_MSC3N_w lab=VSS}
 T {two L = 0.25 um stages: 130 ps past the race at typical, 190 ps at slow, above the polarity split and setup} 40 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 320 0 0 {name=MQDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 290 0 0 {name=l_MQDP_t lab=VDD}
-C {lab_pin.sym} 1780 320 0 0 {name=l_MQDP_g lab=qxd}
-C {lab_pin.sym} 1820 350 0 0 {name=l_MQDP_b lab=VDD}
-C {lab_pin.sym} 1820 320 0 0 {name=l_MQDP_w lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 320 0 0 {name=MQDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 290 0 0 {name=l_MQDN_t lab=VSS}
-C {lab_pin.sym} 2080 320 0 0 {name=l_MQDN_g lab=qxd}
-C {lab_pin.sym} 2120 350 0 0 {name=l_MQDN_b lab=VSS}
-C {lab_pin.sym} 2120 320 0 0 {name=l_MQDN_w lab=VSS}
-T {sampler data input's load copied onto qxd} 1840 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 320 0 0 {name=MPDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 290 0 0 {name=l_MPDP_t lab=VDD}
-C {lab_pin.sym} 2380 320 0 0 {name=l_MPDP_g lab=pb}
-C {lab_pin.sym} 2420 350 0 0 {name=l_MPDP_b lab=VDD}
-C {lab_pin.sym} 2420 320 0 0 {name=l_MPDP_w lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 320 0 0 {name=MPDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 290 0 0 {name=l_MPDN_t lab=VSS}
-C {lab_pin.sym} 2680 320 0 0 {name=l_MPDN_g lab=pb}
-C {lab_pin.sym} 2720 350 0 0 {name=l_MPDN_b lab=VSS}
-C {lab_pin.sym} 2720 320 0 0 {name=l_MPDN_w lab=VSS}
-T {keeps pb's load, with which A's two paths were balanced} 2440 370 0 0 0.2 0.2 {}
 T {P and X clocks} -40 530 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MPBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 610 0 0 {name=l35 lab=VDD}
