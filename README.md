@@ -89,13 +89,13 @@ below come from the netlists (`python3 -m wetpulse.netlists`).
 | error_amp | 15 |
 | pa | 4 |
 | peak_detector | 14 |
-| phase_detector | 136 |
+| phase_detector | 134 |
 | preamp | 10 |
 | threshold_dac | 96 |
 | vref_high | 12 |
 | vref_low | 11 |
 | vref_switch | 9 |
-| wetpulse (top level) | 589 |
+| wetpulse (top level) | 587 |
 
 The top level counts the DLL level's LOCK buffer and the buffers of its logic bridges (12 MOS) besides
 its leaves, and stays under the
