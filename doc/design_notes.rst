@@ -1250,3 +1250,57 @@ falls, the loop lags by 20 to 57 ps. Within 35 ns after the supply turns at 1.08
 moves 278 ps earlier against the bit clock while VCTL moves by 13 mV at most, and the loop then removes
 the jump with a time constant of about 47 ns. The X path answers the supply's slope, which no loop
 speed covers.
+
+4.34 Release window clear of the dead zone
+------------------------------------------
+
+The quarter-period sampler is clocked by sck, which follows rp (the edge that arms the P flip-flop)
+through two L = 0.25 um inverters and a 2 um / 1 um driver. It reads pbd, whose next gate (pr) clocks
+the P flip-flop, so its sample point lies three gates after the flip-flop's race point at every corner
+and τ_d tracks that race point instead of being a delay of its own. The four inverters that delayed
+!P into the sampler were removed, and rp's inverter is 3 um / 1.5 um so that qx keeps its load.
+phase_detector now holds 134 MOS.
+
+Before this change the sample point lay about 20 to 45 ps after the race point at typical and about 20
+ps at slow, while the two X polarities sit 40 to 75 ps apart before lock and the sampler's setup is
+about 20 ps. The ramp run starts at 1.32 V. From tank phase 290 at typical process and 1.32 V, P rose 14
+to 16 ps after the rising X edge and was read as low within the aperture, while the falling edge read
+lag. The step stayed out, both polarities started below the race point, A read a whole period, and only
+the retry locked, with LOCK at 446.4 ns. At 1.2 V the same band lies near tank phase 215. Neither ε nor
+the step length missed (a scratch copy of the dll bench that saves the sampler's nodes, schematic).
+
+The sample point now lies 130 ps after the race point at typical, 117 ps at 1.32 V and 191 ps at slow.
+Two versions that copied the sampler's input load onto qxd, and onto qxd and pb, shifted A's balance by
+27 and 19 ps at slow and read 96.8 and 76.9 ps at slow and tank phase 90, so both copies were removed.
+The remaining shift of A's balance is below 1 ps at typical and 6 ps at slow (phase_detector alone,
+schematic). The dll bench then gave the figures below (schematic, one run per case, before the
+amplifier of section 4.33), and every run released once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tank phases
+     - LOCK (ns)
+     - Worst edge (ps)
+   * - typical
+     - 0, 90, 180, 270
+     - 245.34 each
+     - 32.13, 23.80, 16.51, 25.42
+   * - typical
+     - 215, 290
+     - 245.34, 245.33
+     - 30.81, 22.86
+   * - slow
+     - 90, 270, 290
+     - 280.34, 275.96, 271.59
+     - 45.08, -27.35, -28.12
+   * - fast
+     - 0, 90, 180, 270, 290
+     - 236.57, 227.84, 227.83, 227.83, 227.84
+     - -11.22, 12.22, -17.30, 14.11, 15.14
+
+At typical and tank phase 0 the step now stays out where before it went in, VCTL ends at 0.51 V and
+the worst edge reads 32.1 ps against 26.7 ps, because the static phase moves by about 10 ps per 0.2 V of
+VCTL. The ramp case now releases once, with LOCK at 240.96 ns, but its worst edge with LOCK high is
+still 281.4 ps near the bottom of the ramp (section 4.33).

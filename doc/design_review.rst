@@ -361,8 +361,8 @@ came out, held in the table below.
      - From tank phase 90 at slow the first coarse choice falls in the detector's dead zone, and only a
        retry 64 end readings later locks.
      - high
-     - A retry now comes after 32 end readings (design notes 4.24). The sampler's delay is not yet taken
-       from the arming chain.
+     - A retry now comes after 32 end readings (design notes 4.24). The sampler is clocked three gates
+       after the P flip-flop's arming edge and reads pbd, so τ_d tracks the race point (4.34).
      - Rows dll_lock_extremes and dll_worst_start at slow and fast.
    * - DR36
      - The closing and opening edges are matched by a skew of gate sizes fitted at typical, which reads
