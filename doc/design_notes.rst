@@ -1304,3 +1304,42 @@ At typical and tank phase 0 the step now stays out where before it went in, VCTL
 the worst edge reads 32.1 ps against 26.7 ps, because the static phase moves by about 10 ps per 0.2 V of
 VCTL. The ramp case now releases once, with LOCK at 240.96 ns, but its worst edge with LOCK high is
 still 281.4 ps near the bottom of the ramp (section 4.33).
+
+4.35 Bias lines that lag the supply
+-----------------------------------
+
+The switch edge's jump where the supply ramp turns (section 4.33) comes mostly from the PMOS mirror
+gates that set the delay line's and the phase detector's currents. Each IREF node carries the 1.2 pF
+enable kick (XCEK, from the inverted EN, which sits at VSS while EN is high) and, in the dll bench, the 1
+pF of its pad to ground. The diode-connected PMOS settles such a node in about 20 ns, so at the ramp's 1
+mV/ns its VSG lags by about 20 mV and changes by twice that when the slope turns, and the current through
+the coarse section and the fine section's floor (XMF0 from bn) jumps with it. Two copies of the ramp case
+at typical and tank phase 0 (schematic, the amplifier of section 4.33, the sampler before section 4.34)
+tested this.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Releases
+     - LOCK (ns)
+     - Worst edge with LOCK high (ps)
+   * - none
+     - 1
+     - 240.96
+     - 280.81
+   * - the bench's IREF pad capacitors to VDD
+     - 1
+     - 240.96
+     - 224.55
+   * - also both XCEK to VDD, so no enable kick
+     - 2
+     - 603.80
+     - 106.83
+
+With the bias lines decoupled to VDD the jump falls to about a third. Without the kick, the first release
+came before the line was biased and only the retry locked. The change is therefore held back until the
+kick is rebuilt so that it does not tie IREF to VSS while EN is high (for example a short pull-down at
+the EN rise, with IREF decoupled to VDD), which belongs with the enable cycles and the real bias leaf
+in the dll bench. The rest of the error is the loop's lag of 20 to 57 ps while the supply falls and the
+other bias nodes, which were not traced.
