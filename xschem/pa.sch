@@ -19,18 +19,18 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IREF}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=IREF}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=M2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=M2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} -20 180 0 0 {name=l6 lab=IREF}
 C {lab_pin.sym} 20 210 0 0 {name=l7 lab=BIAS}
 C {lab_pin.sym} 20 180 0 0 {name=l8 lab=VDD}
-T {1 x IREF: lower bias for the 50% drive} 60 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 360 0 0 {name=M3 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {4 x IREF} 60 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 360 0 0 {name=M3 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l9 lab=BIAS}
 C {lab_pin.sym} -20 360 0 0 {name=l10 lab=BIAS}
 C {lab_pin.sym} 20 390 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 360 0 0 {name=l12 lab=VSS}
-T {0.25 uA/um: just below threshold, tracks M4} 60 340 0 0 0.2 0.2 {}
+T {bias at threshold, tracks M4} 60 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 540 0 0 {name=C2 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 510 0 0 {name=l13 lab=BIAS}
 C {lab_pin.sym} 0 570 0 0 {name=l14 lab=VSS}
@@ -39,10 +39,10 @@ C {sg13g2_pr/rppd.sym} 0 720 0 0 {name=R2 w=0.5e-6 l=4e-6 model=rppd body=VSS sp
 C {lab_pin.sym} 0 690 0 0 {name=l15 lab=BIAS}
 C {lab_pin.sym} 0 750 0 0 {name=l16 lab=GATE}
 T {2 k: settles in 10 ns} 40 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l17 lab=DRIVE}
 C {lab_pin.sym} 0 930 0 0 {name=l18 lab=GATE}
-T {0.6 pF: 0.63 of DRIVE at the gate, I_pk near 3 mA at 50% duty} 40 880 0 0 0.2 0.2 {}
+T {2 pF: 0.85 of DRIVE at the gate} 40 880 0 0 0.2 0.2 {}
 T {EN needs no device here: IREF stops while EN is low, and M3 then drains BIAS} -40 -140 0 0 0.25 0.25 {}
 T {PA} 380 -90 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=M4 l=0.45u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -50,4 +50,4 @@ C {lab_pin.sym} 440 -30 0 0 {name=l19 lab=TANK}
 C {lab_pin.sym} 400 0 0 0 {name=l20 lab=GATE}
 C {lab_pin.sym} 440 30 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 440 0 0 0 {name=l22 lab=VSS}
-T {120 um: I_pk near 3 mA} 480 -20 0 0 0.2 0.2 {}
+T {I_pk near 3 mA} 480 -20 0 0 0.2 0.2 {}
