@@ -191,6 +191,85 @@ schematic, typical). The best is 0.12, far below the specification's 0.5.
      - 0.076 at best (0.1 pF, 2 nH), with less than half the pulse energy
 
 
+3.13 Duty-cycle loop against the preamp's mismatch
+--------------------------------------------------
+
+The preamp was given a duty-cycle loop again (section 3.8). A 1/1 um inverter slices DRIVE. Its output is
+averaged through 50 kohm, lifted by 100 kohm to VDD and held by 52 fF, and compared with 2/3 of EN by a
+2/2 um NMOS pair (15 uA tail mirrored from NB, 4/1 um PMOS mirror), which integrates onto 0.6 pF on the
+input pair's second gate. The comparison sits at 2/3 of the supply because at VDD/2 the pair's tail had
+no headroom at slow, 1.08 V and 0 °C. The loop settles within 40 ns of EN at every corner and adds 7 MOS.
+To keep the tank current near 3 mA with a 50% drive, the PA's bias mirror was cut to 1 x IREF, its bias
+diode widened to 40 um and its gate coupling cut to 0.6 pF. The pulse bench's main case (codes 128 and
+150, EN high; its deck and post-processing run directly, the EN-edge cases not rerun, schematic) then
+read as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DRIVE duty
+     - Tank current
+     - Supply
+     - On/off
+     - TANK peak, minimum
+   * - typical
+     - 48.2%
+     - 3.26 mA
+     - 2.35 mW
+     - 23.0 dB
+     - 3.06 V, -0.52 V
+   * - slow
+     - 50.5%
+     - 2.51 mA
+     - 1.57 mW
+     - 20.1 dB
+     - 2.44 V, -0.22 V
+   * - fast
+     - 47.1%
+     - 3.38 mA
+     - 3.13 mW
+     - 25.3 dB
+     - 3.18 V, -0.39 V
+
+The on/off ratio at slow stayed between 18.8 and 20.15 dB in every variant tried (duty targets of 50 to
+63%, one or two times IREF, couplings of 2, 0.9 and 0.6 pF, same case). The design without the loop reaches
+22.9 dB there only because its duty is 74% and its tank current 1.58 mA.
+
+The dll bench at slow with four mismatch samples (tank phase 0, schematic) showed that the loop takes
+the preamp's mismatch out of the opening edge (section 4.31). The table below gives each edge's error
+against T/4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Without the loop, closing and opening (ps)
+     - With the loop, closing and opening (ps)
+   * - no mismatch
+     - 52.71, -6.78
+     - 95.98, 66.55
+   * - sample 1
+     - 79.44, 66.58
+     - 97.67, 69.21
+   * - sample 2
+     - 88.51, -102.86
+     - 120.82, 57.63
+   * - sample 3
+     - 53.94, -17.29
+     - 84.30, 47.16
+   * - sample 4
+     - 56.06, -31.10
+     - 122.59, 79.06
+
+The opening edge's spread over the samples fell from 169 to 32 ps, and the closing edge's (38 ps) did not
+change. The 50% drive moved both edges later at every sample, so the worst edge rose to 122.6 ps. At
+typical and tank phase 0 the edges read +37.11 and +42.07 ps against +19.84 and +26.70 ps, and a 53%
+target gave +41.85 and +47.11 ps (dll bench, schematic), so the shift follows the PA drive's shape and
+not the duty alone. The loop was not taken and is a commit on the project's history. Taking it in needs
+the P path's fixed lag re-centred against the new drive, by a path that tracks it, and an on/off margin
+at slow that the PA's bias alone did not give.
+
 4. DLL
 ======
 
