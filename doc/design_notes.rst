@@ -1422,3 +1422,37 @@ kick is rebuilt so that it does not tie IREF to VSS while EN is high (for exampl
 the EN rise, with IREF decoupled to VDD), which belongs with the enable cycles and the real bias leaf
 in the dll bench. The rest of the error is the loop's lag of 20 to 57 ps while the supply falls and the
 other bias nodes, which were not traced.
+
+4.36 Loop margin at slow after the sampler change
+-------------------------------------------------
+
+With the sampler of section 4.34 the loop bench measured the detector's gain at slow as 0.416 mV/ps
+against 0.367 mV/ps before, so the crossover at the line's highest gain moved from 10.3 to 11.6 MHz and
+the margin fell to 41.0 degrees (signoff run of the merged tree, schematic). Typical and fast read 55.9
+and 53.0 degrees. CC went from 40.5 to 45 um square (3.0 pF) with RZ kept at 11.9 um, which places the
+zero about a fifth below the A filter's pole. A scratch copy of the loop bench that keeps that run's
+line and detector figures and simulates only the amplifier again gave the figures below (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Margin at the highest gain
+     - Crossover there
+     - Time constant at the lowest gain
+   * - typical
+     - 65.1 degrees
+     - 7.24 MHz
+     - 50.1 ns
+   * - slow
+     - 49.2 degrees
+     - 10.94 MHz
+     - 49.1 ns
+   * - fast
+     - 62.4 degrees
+     - 7.62 MHz
+     - 47.7 ns
+
+Keeping RZ CC on the filter's time constant (RZ of 9.64 um with 45 um) gave 49.8 degrees at slow, but
+the amplifier's small-signal deck at typical then stopped on a singular matrix at the B filter copy's
+resistor before gmin stepping, which the bench's runner counts as a failure, so RZ stayed at 11.9 um.

@@ -111,14 +111,14 @@ C {lab_pin.sym} 920 930 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 880 960 0 0 {name=l60 lab=n3}
 C {lab_pin.sym} 920 990 0 0 {name=l61 lab=VCTL}
 C {lab_pin.sym} 920 960 0 0 {name=l62 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1200 960 0 0 {name=CC model=cap_cmim w=40.5u l=40.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 960 0 0 {name=CC model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 930 0 0 {name=l63 lab=cz}
 C {lab_pin.sym} 1200 990 0 0 {name=l64 lab=VSS}
-T {2.4 pF: 45 degrees with a small guard at slow's highest gain, which sets the time constant at the lowest gain. The mirror poles at n1 to n3 cost 20 to 30 degrees there} 1240 1000 0 0 0.2 0.2 {}
+T {3.0 pF: 49 degrees at slow's highest gain with the detector's gain there, which sets the time constant at the lowest gain. The mirror poles at n1 to n3 cost 20 to 30 degrees there} 1240 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 960 0 0 {name=RZ w=0.5u l=11.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 930 0 0 {name=l65 lab=VCTL}
 C {lab_pin.sym} 1500 990 0 0 {name=l66 lab=cz}
-T {zero on the A filter's pole, rppd and cmim like RA and CA so it tracks the corner} 1540 1000 0 0 0.2 0.2 {}
+T {zero a fifth below the A filter's pole, rppd and cmim like RA and CA so it tracks the corner} 1540 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 960 0 0 {name=C2 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 930 0 0 {name=l67 lab=VCTL}
 C {lab_pin.sym} 1800 990 0 0 {name=l68 lab=VSS}
