@@ -346,7 +346,8 @@ came out, held in the table below.
      - RZ CC set on the A filter's time constant and CC for the crossover at the lowest gain, output
        mirror with a quarter of the gate area (design notes 4.27). A PMOS beta-multiplier matched to the
        input pair holds the amplifier's gm within 1.29 times over the corners, the rest being the
-       rppd sheet's corner, and CC and RZ were re-balanced for the slow corner (4.33).
+       rppd sheet's corner, and CC and RZ were re-balanced for the slow corner (4.33). CC is 3.0 pF
+       since the sampler change raised the detector's gain at slow (4.36).
      - Loop bench at the VCTL of the highest gain and both range ends, one bit of latency (row
        ea_phase_margin, time_constant_ns printed); dll bench at slow.
    * - DR34
