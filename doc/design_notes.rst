@@ -1456,3 +1456,6 @@ line and detector figures and simulates only the amplifier again gave the figure
 Keeping RZ CC on the filter's time constant (RZ of 9.64 um with 45 um) gave 49.8 degrees at slow, but
 the amplifier's small-signal deck at typical then stopped on a singular matrix at the B filter copy's
 resistor before gmin stepping, which the bench's runner counts as a failure, so RZ stayed at 11.9 um.
+
+The fresh-clone CI run of this tree confirmed these figures on the loop bench itself: 65.11, 49.18 and
+62.41 degrees with time constants of 50.09, 49.13 and 47.65 ns at typical, slow and fast (schematic).
