@@ -80,6 +80,8 @@ def bench_of(folder, root):
         return None
     if len(parts) >= 3 and parts[1] == "spec":
         return f"{parts[0]}/{parts[2]}"
+    if len(parts) >= 2:
+        return f"{parts[0]}/{parts[1]}"
     if parts:
         return f"{parts[0]}/other"
     return None
