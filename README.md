@@ -59,7 +59,8 @@ ramped from 1.32 to 1.08 V and back over 480 ns LOCK is high at the end, but the
 271.5 ps off T/4 where the ramp turns, against 40 ps (design notes 4.33 and 4.35). The CI run took 49
 minutes on 8 cores and 320 CPU minutes. The DLL rows at typical are the tank phases 0, 90, 180 and 270
 of the dll bench, and the slow and fast columns of the DLL phase row are the project's own runs at the
-same four phases. Every dll run, every mismatch sample and the worst start lock at their first release.
+same four phases. Every dll run, every mismatch sample and the worst start lock at their first release,
+except the tone-stop case, which releases a second time once the tone returns, as it is meant to.
 The slow phase figures are the polarity split of the switch flip-flop's fitted skew (design notes 4.16
 and 4.29), and mismatch moves mostly the opening edge through the PA drive's amplitude (4.31). In the
 top bench at typical the switch closes 324.4 to 334.5 ps and opens 303.2 to 311.9 ps ahead of the tank
