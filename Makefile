@@ -9,11 +9,11 @@ NETLIST    := $(BUILD)/netlist
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
 BENCHES    := top dll loop drivers startup
-DESIGN     := pulse dac peak delay_line
+DESIGN     := pulse dac peak delay_line start
 CASES      := signoff/wetpulse_cases.toml
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists rtl codes crossings test ci clean $(BENCHES) $(DESIGN)
+.PHONY: all netlists rtl codes crossings start_band test ci clean $(BENCHES) $(DESIGN)
 
 all: netlists rtl
 
@@ -61,6 +61,13 @@ crossings: netlists rtl
 	signoff sim crossings/wetpulse_crossings.toml dac peak drivers startup pulse delay_line loop dll \
 	    --corner $(CROSSINGS) -j $(JOBS) --out $(BUILD)/crossings
 	@cat $(BUILD)/crossings/spec/table.md
+
+# Start bench at the tone-to-clock phases beyond those of CI, outside CI
+START_BAND := 200,225,323,348,373,398,423,448,473,498
+
+start_band: netlists rtl
+	signoff sim $(CASES) start --corner typical --at clock_phase_ps=$(START_BAND) -j $(JOBS) --out $(BUILD)/start_band
+	@cat $(BUILD)/start_band/spec/table.md
 
 test:
 	python3 -m pytest -q tests

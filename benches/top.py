@@ -53,7 +53,7 @@ def bit_sources(name, code, vdd):
     return "\n".join(f"v{name}{k} {name}{k} 0 {vdd * ((code >> k) & 1):g}" for k in range(8))
 
 
-DECK = """* top bench: Wetpulse from EN, PRBS5 after LOCK
+DECK = """* {title}
 .include {header}
 .include {netlist}
 .include dll.spice
@@ -61,26 +61,27 @@ DECK = """* top bench: Wetpulse from EN, PRBS5 after LOCK
 .option method=gear reltol=1e-3 {options}
 
 * Supply and bias
-vdd vdd 0 {vdd}
+{supply}
 ibias vdd ibias {ibias}
 cibias ibias 0 1p
 
 * Inputs through 50 ohm with real edges
 ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable_end} {vdd})
 ren en_src en 50
-vrf rf_src 0 sin(0 {rf_amplitude} {f_tank} 0 0 {rf_phase})
+{tone}
 rrf rf_src rf_in 50
 crf rf_in 0 {pad}
-vclk clk_src 0 pulse(0 {vdd} {t_clock} 100p 100p {clock_high} {bit})
+vclk clk_src 0 pulse(0 {vdd} {t_clock} {clock_edge} {clock_edge} {clock_high} {bit})
 rclk clk_src bit_clk 50
 
-* Data: PRBS5 from the first bit clock with LOCK high, all ones after it.
+* Data: PRBS5 from the first bit clock with its start input high, all ones after it.
 * A state machine, since ngspice hosts one d_cosim instance a run and dll_control has it.
 .model to_logic adc_bridge(in_low={half} in_high={half} rise_delay=20p fall_delay=20p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .model prbs_gen d_state(clk_delay=20p reset_delay=20p state_file="prbs_state.txt" reset_state=0)
 vdata_reset data_reset 0 0
-adata_in [clk_src lock data_reset] [d_clk d_lock d_reset] to_logic
+{data_source}
+adata_in [clk_src {data_start} data_reset] [d_clk d_lock d_reset] to_logic
 adata [d_lock] d_clk d_reset [d_data d_frame] prbs_gen
 adata_out [d_data d_frame] [data_src frame] to_analog
 rdata data_src data 50
@@ -108,18 +109,8 @@ cantpad ant 0 {pad}
 .control
 set num_threads=1
 save v(ant) v(lock) v(frame) v(clip) i(vdd) i(vtank) {saves}
-* The record ends once the PRBS5 period, the largest lag and the all-ones
-* stretch after it are in, or at t_stop if LOCK comes late.
-stop when v(lock) > {half}
-tran 2p {t_stop} 0 10p
-let t_now = time[length(time) - 1]
-if t_now < {t_stop} - 1e-12
-  let t_end = t_now + {record_after_lock}
-  delete all
-  stop when time > $&t_end
-  resume
-end
-wrdata top.wrdata v(ant) v(lock) v(frame) v(clip) i(vdd) i(vtank) {saves}
+{record}
+wrdata {name}.wrdata v(ant) v(lock) v(frame) v(clip) i(vdd) i(vtank) {saves}
 .endc
 .end
 """
@@ -141,10 +132,9 @@ def cell_devices(netlist_text, top_text, instance, cell, models):
     return bench, name
 
 
-def main():
-    header, netlist, folder = spice.environment()
-    corner = os.environ.get("SIGNOFF_CORNER", "typical")
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def prepare(folder, corner, vdd):
+    """Deck fields shared by every run of the whole transmitter, and its saved devices."""
+    header, netlist = spice.environment()[:2]
     code_high, code_low = read_codes(corner)
     print(f"codes: CODE_HIGH {code_high}, CODE_LOW {code_low}, from the recorded code sweep "
           f"in benches/codes.csv, not from calibration")
@@ -156,7 +146,6 @@ def main():
     pa_devices, _ = cell_devices(netlist_text, top_text, "xpa", "pa", HV_MODELS)
     gate = node_name(CLIPPER_GATE)
     nodes = sorted(({n for d in devices + pa_devices for n in (d.drain, d.gate, d.source)} | {gate}) - {"0"})
-    saves = " ".join(f"v({n})" for n in nodes)
 
     (folder / "prbs_state.txt").write_text(prbs.state_table(prbs.prbs5(prbs.PERIOD)))
     # $ROOT reaches ngspice only through decks that signoff reads, so this copy spells it out
@@ -166,21 +155,38 @@ def main():
     def coil(inductance, q, frequency):
         return 2 * np.pi * frequency * inductance / q
 
-    deck = DECK.format(
+    fields = dict(
         header=header, netlist=netlist, root=ROOT, options=OPTIONS, vdd=vdd, half=vdd / 2,
-        ibias="20u", t_enable=T_ENABLE, t_enable_end=T_ENABLE + 100e-12, rf_amplitude=RF_AMPLITUDE,
-        f_tank=TANK_FREQUENCY, rf_phase=0, pad=PAD, t_clock=1e-9, clock_high=BIT / 2 - 100e-12, bit=BIT,
+        ibias="20u", pad=PAD, bit=BIT,
         code_sources=bit_sources("code_high", code_high, vdd) + "\n" + bit_sources("code_low", code_low, vdd),
         instance=INSTANCE.format(code_ports=code_ports),
         l_pa=L_PA, r_pa=coil(L_PA, 15, TANK_FREQUENCY), l_tank=L_TANK, r_tank=coil(L_TANK, 50, TANK_FREQUENCY),
         c_tank=1 / ((2 * np.pi * TANK_FREQUENCY) ** 2 * L_TANK), l_hp=L_HP, r_hp=coil(L_HP, 15, 4e9),
-        saves=saves, t_stop=T_STOP, record_after_lock=RECORD_BITS * BIT)
-    spice.run(deck, folder, "top")
+        saves=" ".join(f"v({n})" for n in nodes))
+    return fields, nodes, devices, pa_devices, gate
 
+
+def load(folder, name, nodes):
     names = ["ant", "lock", "frame", "clip", "supply", "tank_current"] + nodes
-    t, columns = records.load_wrdata(folder / "top.wrdata", len(names))
+    t, columns = records.load_wrdata(folder / f"{name}.wrdata", len(names))
     wave = dict(zip(names, columns))
     wave["0"] = np.zeros_like(t)
+    return t, wave
+
+
+def main():
+    folder = spice.environment()[2]
+    corner = os.environ.get("SIGNOFF_CORNER", "typical")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    fields, nodes, devices, pa_devices, gate = prepare(folder, corner, vdd)
+    fields.update(
+        supply=f"vdd vdd 0 {vdd}", t_enable=T_ENABLE, t_enable_end=T_ENABLE + 100e-12, t_clock=1e-9,
+        clock_edge=100e-12, clock_high=BIT / 2 - 100e-12,
+        tone=f"vrf rf_src 0 sin(0 {RF_AMPLITUDE} {TANK_FREQUENCY} 0 0 0)", data_start="lock", data_source="",
+        name="top", title="top bench: Wetpulse from EN, PRBS5 after LOCK",
+        record=RECORD.format(half=vdd / 2, t_stop=T_STOP, record_after_lock=RECORD_BITS * BIT))
+    spice.run(DECK.format(**fields), folder, "top")
+    t, wave = load(folder, "top", nodes)
     report(t, wave, devices, pa_devices, gate, vdd)
 
 
@@ -195,7 +201,7 @@ def print_ratings(t, wave, devices, pa_devices):
     print(f"tank_min_v = {wave['tank'].min():.4f}")
 
 
-def report(t, wave, devices, pa_devices, gate, vdd):
+def report(t, wave, devices, pa_devices, gate, vdd, t_enable=T_ENABLE, phase=True):
     # Ratings are printed only from a run that sent its PRBS5 period, because
     # an idle clipper never clips and would read low.
     locks = records.zero_crossings(t, wave["lock"], "rising", vdd / 2)
@@ -203,7 +209,7 @@ def report(t, wave, devices, pa_devices, gate, vdd):
         print("LOCK never rose, so no data was sent")
         print(f"bit_errors = {prbs.PERIOD}")
         return
-    print(f"lock_ns = {(locks[0] - T_ENABLE) * 1e9:.2f}")
+    print(f"lock_ns = {(locks[0] - t_enable) * 1e9:.2f}")
 
     frames = records.zero_crossings(t, wave["frame"], "rising", vdd / 2)
     if frames.size == 0:
@@ -262,9 +268,14 @@ def report(t, wave, devices, pa_devices, gate, vdd):
         in_band = ones_energy * energy.band_fraction(t, wave["ant"], t_start=ones_start, t_stop=ones_stop)
         print(f"efficiency_pct = {100 * in_band / (ones_stop - ones_start) / power:.4f}")
 
-    # Lead of the switch gate against the tank current's rising zero crossing,
-    # the worst single edge of each polarity after LOCK
-    rises = timing.tank_rises(t, wave["tank_current"], after=locks[0])
+    if phase:
+        print_phase(t, wave, gate, vdd, locks[0])
+
+
+def print_phase(t, wave, gate, vdd, t_from):
+    """Switch gate's lead to the tank current's next rising zero crossing after
+    t_from, the worst single edge of each polarity."""
+    rises = timing.tank_rises(t, wave["tank_current"], after=t_from)
     leads = timing.switch_lead(t, wave[gate], rises, vdd / 2)
     worst = timing.polarity_errors(timing.phase_error(leads.leads), leads.rising)
     closing = leads.leads[leads.rising]
@@ -275,6 +286,18 @@ def report(t, wave, devices, pa_devices, gate, vdd):
     print(f"phase_falling_ps = {worst.falling * 1e12:.1f}")
     print(f"phase_error_ps = {worst.worst * 1e12:.1f}")
 
+
+# The record ends once the PRBS5 period, the largest lag and the all-ones
+# stretch after it are in, or at t_stop if LOCK comes late.
+RECORD = """stop when v(lock) > {half}
+tran 2p {t_stop} 0 10p
+let t_now = time[length(time) - 1]
+if t_now < {t_stop} - 1e-12
+  let t_end = t_now + {record_after_lock}
+  delete all
+  stop when time > $&t_end
+  resume
+end"""
 
 CLIPPER_GATE = "GATE"
 LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")

@@ -6,7 +6,8 @@ import pytest
 
 from signals import uneven_times
 from wetpulse.records import zero_crossings
-from wetpulse.timing import grid_phase, lock_time, phase_error, polarity_errors, switch_lead, tank_rises
+from wetpulse.timing import (grid_phase, lock_hold, lock_time, phase_error, polarity_errors, switch_lead,
+                             tank_rises)
 
 T = 1.0929e-9
 BIT = 4 * T
@@ -244,3 +245,66 @@ def test_tank_rises_bad_input_raises(current, after, hysteresis, message):
     t = np.linspace(0, 1e-9, 100)
     with pytest.raises(ValueError, match=message):
         tank_rises(t, current, after=after, hysteresis=hysteresis)
+
+
+def lock_flag(corners, levels, stop=600e-9):
+    """LOCK from 0 to 1.2 V with 100 ps edges at the given times."""
+    t = uneven_times(stop, 50e-12, seed=11)
+    knots, values = [0.0], [0.0]
+    level = 0.0
+    for corner, new in zip(corners, levels):
+        knots += [corner, corner + 100e-12]
+        values += [level, new]
+        level = new
+    knots.append(stop)
+    values.append(level)
+    return t, np.interp(t, knots, values)
+
+
+def test_lock_hold_of_a_clean_lock():
+    t, lock = lock_flag([280e-9], [1.2])
+    hold = lock_hold(t, lock, 0.6, t_enable=30e-9, t_until=560e-9)
+    assert hold.first == pytest.approx(250.05e-9, abs=0.1e-9)
+    assert hold.last == pytest.approx(250.05e-9, abs=0.1e-9)
+    assert hold.drops == 0
+
+
+def test_lock_hold_counts_a_drop_and_takes_the_later_rise():
+    # raised at 281 ns, dropped at 294 ns, raised again at 509 ns (times from a 30 ns enable)
+    t, lock = lock_flag([281e-9, 294e-9, 539e-9], [1.2, 0.0, 1.2])
+    hold = lock_hold(t, lock, 0.6, t_enable=30e-9, t_until=580e-9)
+    assert hold.first == pytest.approx(251.05e-9, abs=0.1e-9)
+    assert hold.last == pytest.approx(509.05e-9, abs=0.1e-9)
+    assert hold.drops == 1
+
+
+def test_lock_hold_low_at_the_end_has_no_held_time():
+    t, lock = lock_flag([281e-9, 294e-9], [1.2, 0.0])
+    hold = lock_hold(t, lock, 0.6, t_enable=30e-9, t_until=580e-9)
+    assert hold.first == pytest.approx(251.05e-9, abs=0.1e-9)
+    assert hold.last is None
+    assert hold.drops == 1
+
+
+def test_lock_hold_ignores_what_follows_t_until():
+    t, lock = lock_flag([281e-9, 590e-9], [1.2, 0.0])
+    hold = lock_hold(t, lock, 0.6, t_enable=30e-9, t_until=580e-9)
+    assert (hold.last, hold.drops) == (pytest.approx(251.05e-9, abs=0.1e-9), 0)
+
+
+def test_lock_hold_never_raised():
+    t, lock = lock_flag([], [])
+    assert lock_hold(t, lock, 0.6, t_enable=30e-9, t_until=580e-9) == (None, None, 0)
+
+
+@pytest.mark.parametrize("t_until, lock_values, message", [
+    (700e-9, None, "within the record"),
+    (20e-9, None, "after enable"),
+    (580e-9, np.full(3, np.nan), "samples|finite|nan"),
+])
+def test_lock_hold_bad_input_raises(t_until, lock_values, message):
+    t, lock = lock_flag([281e-9], [1.2])
+    if lock_values is not None:
+        lock = lock_values
+    with pytest.raises(ValueError, match=message):
+        lock_hold(t, lock, 0.6, t_enable=30e-9, t_until=t_until)

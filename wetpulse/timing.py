@@ -151,3 +151,33 @@ def grid_phase(t_edges, period):
     if spread < 0.9:
         raise ValueError(f"the edges sit on no grid of period {period:.4e} s (coherence {spread:.2f})")
     return float((mean % (2 * np.pi)) * period / (2 * np.pi))
+
+
+LockHold = namedtuple("LockHold", "first last drops")
+
+
+def lock_hold(t, lock, threshold, *, t_enable, t_until):
+    """LOCK's first rise, its last rise and its falls after the first, up to t_until.
+
+    Times are from t_enable. last is the rise from which LOCK stays high
+    through t_until, or None where LOCK is low at t_until; first is None
+    where LOCK never rose before t_until.
+    """
+    t, lock = record(t, lock, "lock")
+    threshold = finite(threshold, "threshold")
+    t_enable = finite(t_enable, "t_enable")
+    t_until = finite(t_until, "t_until")
+    if not t_enable < t_until <= t[-1]:
+        raise ValueError(f"t_until {t_until:.4e} s must lie after enable and within the record "
+                         f"({t_enable:.4e} to {t[-1]:.4e} s)")
+
+    inside = t <= t_until
+    rises = zero_crossings(t[inside], lock[inside], "rising", threshold)
+    falls = zero_crossings(t[inside], lock[inside], "falling", threshold)
+    rises = rises[rises >= t_enable]
+    if rises.size == 0:
+        return LockHold(None, None, 0)
+    drops = int(np.count_nonzero(falls > rises[0]))
+    high = np.interp(t_until, t, lock) > threshold
+    last = float(rises[-1] - t_enable) if high else None
+    return LockHold(float(rises[0] - t_enable), last, drops)
