@@ -52,8 +52,9 @@ ren  en_src en 50
 
 idly idly 0 pwl(0 0 {t_en} 0 {t_en + 1n} 10u)
 ipd  ipd  0 pwl(0 0 {t_en} 0 {t_en + 1n} 10u)
-xpdly idly 0 cap_cmim w=25.8u l=25.8u
-xppd  ipd  0 cap_cmim w=25.8u l=25.8u
+* The IREF lines come from the bias leaf on chip: a 150 um wire each, no pad
+xpdly idly 0 cap_cmim w=4.5u l=4.5u
+xppd  ipd  0 cap_cmim w=4.5u l=4.5u
 ipa  iref_pa 0 10u
 cpa  iref_pa 0 1p
 ivh  iref_h  0 10u

@@ -160,7 +160,7 @@ vx x_src 0 pulse(0 {vdd} {x_start} 150p 150p {BIT - 150e-12} {2 * BIT})
 rx x_src x 50
 xwx x 0 cap_cmim w=3u l=3u
 vpre preset 0 0
-xpd vdd 0 en ipd drive x preset vctl fa fb lead pact vend clk phase_detector
+xpd vdd 0 en ipd drive x preset vctl fa fb lead pact vend clk vnear phase_detector
 vctl vctl 0 0.7
 .control
 set num_threads=1
@@ -206,13 +206,15 @@ FILTER_NODES = {"vss": "0", "a": "a", "b": "b", "fa": "fa", "fb": "fb"}
 FILTER_MODELS = ("rppd", "rhigh", "rsil", "cap_cmim")
 
 LOAD = """
-xamp vdd 0 vdd fb fa vctl error_amp
-* VCTL load: line control device, end detector, preset switch, wire
+xamp vdd 0 vdd fb fa vctl 0 vdd error_amp
+* VCTL load: line control device, end and guard detectors, preset switch, wire
 vdl  dl 0 0.55
 xl1  dl vctl 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 vdd2 dd 0 0.6
 xl2  dd vctl 0 0 sg13_lv_nmos w=2.5u l=2u ng=1 m=1
 xl3  dd vctl 0 0 sg13_lv_nmos w=0.5u l=2u ng=1 m=1
+xl5  dd vctl 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xl6  dd vctl 0 0 sg13_lv_nmos w=0.625u l=2u ng=1 m=1
 xl4  vctl vdd dd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 xwc  vctl 0 cap_cmim w=3.7u l=3.7u
 """

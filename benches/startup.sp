@@ -16,7 +16,7 @@ ren   sup   en  50
 * bias: IBIAS from the supply into its pad, every sink into a diode-connected PMOS
 iib   sup   ibias 20u
 cib   ibias 0     1p
-xbias sup 0 en ibias o0 o1 o2 o3 o4 o5 o6 o7 bias
+xbias sup 0 en ibias o0 o1 o2 o3 o4 o5 o6 bias
 xd0   o0 o0 vdl vdl sg13_lv_pmos w=2u l=1u ng=1 m=1
 xd1   o1 o1 vdl vdl sg13_lv_pmos w=2u l=1u ng=1 m=1
 xd2   o2 o2 vdl vdl sg13_lv_pmos w=2u l=1u ng=1 m=1
@@ -24,7 +24,6 @@ xd3   o3 o3 vdl vdl sg13_lv_pmos w=2u l=1u ng=1 m=1
 xd4   o4 o4 vdl vdl sg13_lv_pmos w=2u l=1u ng=1 m=1
 xd5   o5 o5 vdl vdl sg13_lv_pmos w=2u l=1u ng=1 m=1
 xd6   o6 o6 vdl vdl sg13_lv_pmos w=2u l=1u ng=1 m=1
-xd7   o7 o7 vdl vdl sg13_lv_pmos w=2u l=1u ng=1 m=1
 
 * preamp: quiet 50 ohm source, PA gate and digitizer as load
 rrf   rfin  0   50
@@ -34,7 +33,7 @@ cdr   drive 0   100f
 * error amplifier: both filter outputs at VDD/16
 rf1   sup   fil 7.5k
 rf2   fil   0   500
-xea   vde 0 en fil fil vctl error_amp
+xea   vde 0 en fil fil vctl 0 vde error_amp
 cvc   vctl  0   100f
 
 .control

@@ -1459,3 +1459,74 @@ resistor before gmin stepping, which the bench's runner counts as a failure, so 
 
 The fresh-clone CI run of this tree confirmed these figures on the loop bench itself: 65.11, 49.18 and
 62.41 degrees with time constants of 50.09, 49.13 and 47.65 ns at typical, slow and fast (schematic).
+
+4.37 First release from a square tone
+-------------------------------------
+
+The start bench drives the whole transmitter as the specification's bench does: VDD ramps from 0 to
+1.2 V in 20 ns, EN rises 10 ns later, RF_IN is a 915 MHz square wave from 0 to VDD with 100 ps edges
+(10 to 90%) through 50 ohm, BIT_CLK the same at a quarter of the rate with its first rising edge
+1.0 ns plus the tone-to-clock phase after the tone's, and PRBS5 data starts 400 ns after EN. Its rows
+square_lock_time and square_lock_drops hold LOCK within 400 ns of EN and high, once raised, through
+the PRBS5 period. On the tree before the changes below, the start bench at typical gave the figures
+below (schematic, one ``signoff sim`` run per phase).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone-to-clock phase (ps)
+     - LOCK
+   * - 200, 225
+     - at 211.8 ns, held
+   * - 250
+     - at 211.9 ns, falls again (one drop), low at the end of the PRBS5 period
+   * - 273
+     - at 544.1 ns after a second release
+   * - 300
+     - at 513.5 ns after a second release
+   * - 325, 350, 375, 400
+     - low 400 ns after EN
+
+Copies of the 250 and 273 ps runs that saved the bias and DLL nodes (scratch, schematic) showed four
+causes, all in the start-up of the bias lines.
+
+- The bench's 20 uA IBIAS source drove the pin to 7 V while VDD ramped, because the input branch cannot
+  take the current at a low supply. When EN rose the mirror gate VG still sat at 1.1 V against 0.48 V,
+  and every 10 uA sink overshot for about 80 ns.
+- The bias leaf's eighth sink, parked with its drain at VSS for the dynamic comparator, conducted from
+  the other seven outputs through their shared source node while EN was low, so IREF_PD and IREF_DLY
+  sat at 0.43 V before EN and the DLL drew current while disabled.
+- The 1.2 pF enable kick on each IREF line was sized against the dll bench's 1 pF IREF pad capacitor,
+  which the top level does not have. In the whole transmitter it pushed IREF_PD from 0.43 V to
+  -0.19 V, the preset mirror (29 copies of the IREF diode) carried several times its 290 uA, and the
+  kick capacitor itself then kept IREF_PD from settling for over 150 ns.
+- RZ (6.2 kohm) in series with CC (3 pF) gave the preset a time constant of 19 ns, and at release VCTL
+  stepped down to the voltage of CC.
+
+VCTL therefore read 0.787 V 10 ns after EN and 0.775 V at release, against 0.641 V settled. From there
+the fine range on the short-delay side was about T/4 + 60 ps (delay_line bench, typical), and from a
+band of phases the loop ran to the end of its range. LOCK was then raised while VCTL sat just under the
+end detector's trip and cleared when it tripped.
+
+The changes are listed below.
+
+- bias: a PMOS clamp (MCLP) keeps IBIAS within a threshold of VDD while the input branch cannot take
+  the current, and the eighth sink is removed (seven sinks, MEN 14 um at their current density).
+- delay_line and phase_detector: both enable kicks are removed. The IREF diode and its mirrors in
+  phase_detector have L = 0.5 um at the same W/L, which cuts the gate load on IREF_PD with the preset
+  mirror from about 0.55 to 0.15 pF.
+- error_amp: MZN and MZP short RZ while PRESET is high, so CC follows the preset within a few ns and
+  VCTL does not step at release.
+- The dll bench models each IREF line as a 150 um wire (30 fF) instead of a 1 pF pad.
+
+Scratch runs of the whole transmitter without a tone, so that PRESET stays high (schematic), put VCTL
+37 ns after EN, where the typical release falls, within 4, 6 and 19 mV of its settled value at typical,
+fast and slow. At slow P starts later and the release comes after about 100 ns.
+
+A loop that settles just inside a range end must not raise LOCK either. phase_detector has a second
+pair of trips, at 5 and 32 uA in the line control device against the ends' 4 and 40 uA (VNEAR, 10 MOS),
+about 80 ps of delay inside the low end and 130 ps inside the high end at typical (estimated from the
+delay_line bench's sweep and a DC sweep of the control device). dll_control raises LOCK only after 40 lead readings
+outside these guard bands, retries after 32 readings inside a guard band before lock, and once LOCK is
+high clears it only on a lag reading or at a range end. The dll_control bench checks each of these
+cases. The top level has 597 MOS.

@@ -394,4 +394,9 @@ came out, held in the table below.
      - low
      - Three attempt records under doc/attempts, named by the locked row and the project's own.
      - ``signoff lock`` and the rows band_fraction and pulse_band_fraction.
-
+   * - DR40
+     - A square tone left the preset off-centre, so some tone-to-clock phases ran to a range end.
+     - high
+     - Bias lines settled before release, RZ bypassed during preset, LOCK outside guard bands (design
+       notes 4.37).
+     - Rows square_lock_time and square_lock_drops.

@@ -9,6 +9,7 @@ module dll_control (
     input  wire lead,
     input  wire p_active,
     input  wire at_end,
+    input  wire near_end,
     output reg  coarse,
     output reg  preset,
     output reg  lock
@@ -78,19 +79,26 @@ module dll_control (
                 preset <= 1'b1;
             end else begin
 
-                // Lock after a run of lead readings away from the range ends
-                if (lead && !at_end) begin
-                    if (lead_count == LOCK_READINGS - 1)
-                        lock <= 1'b1;
-                    else
-                        lead_count <= lead_count + 1'b1;
-                end else begin
+                // Lock after a run of lead readings clear of the guard bands
+                // inside the range ends. Once locked, only a lag reading or
+                // the range end itself clears it.
+                if (!lock) begin
+                    if (lead && !near_end) begin
+                        if (lead_count == LOCK_READINGS - 1)
+                            lock <= 1'b1;
+                        else
+                            lead_count <= lead_count + 1'b1;
+                    end else begin
+                        lead_count <= '0;
+                    end
+                end else if (!lead || at_end) begin
                     lead_count <= '0;
                     lock       <= 1'b0;
                 end
 
-                // Stuck at a range end: retry with the other coarse choice
-                if (at_end) begin
+                // Parked in a guard band before lock, or at a range end after
+                // it: retry with the other coarse choice
+                if (lock ? at_end : near_end) begin
                     if (end_count == END_READINGS - 1) begin
                         lock   <= 1'b0;
                         preset <= 1'b1;

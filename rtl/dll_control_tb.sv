@@ -15,12 +15,14 @@ module dll_control_tb;
     reg  lead = 1'b0;
     reg  p_active = 1'b0;
     reg  at_end = 1'b0;
+    reg  near_end = 1'b0;
+    reg  guard = 1'b0;
     wire coarse, preset, lock;
     int  failures = 0;
 
     dll_control dut (
         .clk(clk), .en(en), .lead(lead), .p_active(p_active), .at_end(at_end),
-        .coarse(coarse), .preset(preset), .lock(lock)
+        .near_end(near_end), .coarse(coarse), .preset(preset), .lock(lock)
     );
 
     always #(PERIOD / 2) clk = !clk;
@@ -32,6 +34,7 @@ module dll_control_tb;
             lead = lead_in;
             p_active = active_in;
             at_end = end_in;
+            near_end = end_in | guard;
             @(posedge clk);
             #1;
             if ((^{coarse, preset, lock}) === 1'bx) begin
@@ -57,6 +60,8 @@ module dll_control_tb;
         lead = 1'b0;
         p_active = 1'b0;
         at_end = 1'b0;
+        near_end = 1'b0;
+        guard = 1'b0;
         #(PERIOD * 2);
         if ((^{coarse, preset, lock}) === 1'bx) begin
             failures++;
@@ -157,6 +162,40 @@ module dll_control_tb;
         expect_state("two lag readings put the step in", 1'b1, 1'b1, 1'b0);
         step(1'b1, 1'b1, 1'b0, RELEASE - 4 + 8);
         expect_state("lead after the choice leaves the step in", 1'b1, 1'b0, 1'b0);
+
+        // Lead readings inside a guard band never raise lock, and 32 of them retry
+        restart();
+        step(1'b1, 1'b1, 1'b0, RELEASE);
+        expect_state("release for the guard band case", 1'b0, 1'b0, 1'b0);
+        guard = 1'b1;
+        step(1'b1, 1'b1, 1'b0, ENDS - 1);
+        expect_state("no lock while in a guard band", 1'b0, 1'b0, 1'b0);
+        step(1'b1, 1'b1, 1'b0);
+        expect_state("retry after 32 readings in a guard band", 1'b0, 1'b1, 1'b0);
+        guard = 1'b0;
+        step(1'b1, 1'b1, 1'b0, 4);
+        expect_state("guard retry flips the step in", 1'b1, 1'b1, 1'b0);
+        step(1'b1, 1'b1, 1'b0, RELEASE - 4);
+        expect_state("guard retry releases", 1'b1, 1'b0, 1'b0);
+
+        // A guard band reading restarts the count of lead readings
+        step(1'b1, 1'b1, 1'b0, READINGS - 1);
+        guard = 1'b1;
+        step(1'b1, 1'b1, 1'b0);
+        guard = 1'b0;
+        expect_state("guard band reading before the 40th keeps lock low", 1'b1, 1'b0, 1'b0);
+        step(1'b1, 1'b1, 1'b0, READINGS - 1);
+        expect_state("no lock 39 leads after the guard band", 1'b1, 1'b0, 1'b0);
+        step(1'b1, 1'b1, 1'b0);
+        expect_state("lock 40 leads after the guard band", 1'b1, 1'b0, 1'b1);
+
+        // Once locked, the guard band alone keeps lock and never retries
+        guard = 1'b1;
+        step(1'b1, 1'b1, 1'b0, ENDS + 4);
+        expect_state("lock held in a guard band", 1'b1, 1'b0, 1'b1);
+        step(1'b1, 1'b1, 1'b1);
+        expect_state("range end clears lock from a guard band", 1'b1, 1'b0, 1'b0);
+        guard = 1'b0;
 
         $display("failures = %0d", failures);
         if (failures != 0)

@@ -9,8 +9,8 @@ xline   VDD VSS EN IREF_DLY BIT_CLK VCTL COARSE CKD   delay_line
 xpath   VDD VSS EN BIT_CLK CKD DATA SW X               data_path
 
 * Phase detector and error amplifier
-xdetect VDD VSS EN IREF_PD DRIVE X PRESET VCTL FA FB LEAD PACT VEND BIT_CLK phase_detector
-xamp    VDD VSS EN FB FA VCTL                          error_amp
+xdetect VDD VSS EN IREF_PD DRIVE X PRESET VCTL FA FB LEAD PACT VEND BIT_CLK VNEAR phase_detector
+xamp    VDD VSS EN FB FA VCTL PRESET preset_b          error_amp
 
 * Wire loads, 0.2 fF/um
 xwckd   CKD  VSS cap_cmim w=3u   l=3u      $ 14 fF, 70 um to data_path
@@ -26,8 +26,8 @@ xwfb    FB   VSS cap_cmim w=2u   l=2u      $ 6 fF
 .model dll_ctl   d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dll_control.vvp"] delay=20p
 .model to_logic  adc_bridge(in_low={vdd*0.5} in_high={vdd*0.5} rise_delay=20p fall_delay=20p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
-aadc [BIT_CLK EN LEAD PACT VEND] [d_clk d_en d_lead d_pact d_vend] to_logic
-actl [d_clk d_en d_lead d_pact d_vend] [d_coarse d_preset d_lock] dll_ctl
+aadc [BIT_CLK EN LEAD PACT VEND VNEAR] [d_clk d_en d_lead d_pact d_vend d_near] to_logic
+actl [d_clk d_en d_lead d_pact d_vend d_near] [d_coarse d_preset d_lock] dll_ctl
 adac [d_coarse d_preset d_lock] [coarse_logic preset_logic lock_logic] to_analog
 
 * Bridge buffers

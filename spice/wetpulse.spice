@@ -11,8 +11,7 @@
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-* The comparator is dynamic and takes no bias, so its sink is parked with its drain low.
-xbias   VDD VSS EN IBIAS I_PA I_DLY I_PD I_VH I_VL I_VS I_PK VSS bias
+xbias   VDD VSS EN IBIAS I_PA I_DLY I_PD I_VH I_VL I_VS I_PK bias
 
 * ------------------------------------------------------------------------------
 * Tank drive

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {----------------------------------------------------------------
-bias.sch : IBIAS mirror with eight switched 10 uA sinks
+bias.sch : IBIAS mirror with seven switched 10 uA sinks
 ----------------------------------------------------------------} -200 -760 0 0 0.4 0.4 {}
 C {iopin.sym} -200 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -580 0 0 {name=p2 lab=VSS}
@@ -18,7 +18,6 @@ C {opin.sym} -200 -460 0 0 {name=p8 lab=I_VH}
 C {opin.sym} -200 -440 0 0 {name=p9 lab=I_VL}
 C {opin.sym} -200 -420 0 0 {name=p10 lab=I_VS}
 C {opin.sym} -200 -400 0 0 {name=p11 lab=I_PK}
-C {opin.sym} -200 -380 0 0 {name=p12 lab=I_CMP}
 T {input branch, 20 uA} 0 -160 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RCAS w=0.5e-6 l=14.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=IBIAS}
@@ -40,7 +39,7 @@ C {lab_pin.sym} 220 210 0 0 {name=l11 lab=SI}
 C {lab_pin.sym} 180 240 0 0 {name=l12 lab=VDD}
 C {lab_pin.sym} 220 270 0 0 {name=l13 lab=VSS}
 C {lab_pin.sym} 220 240 0 0 {name=l14 lab=VSS}
-T {always on, copies the drop of MEN at a quarter of its current} 260 220 0 0 0.25 0.25 {}
+T {always on, at the current density of MEN, so the input copies its drop} 260 220 0 0 0.25 0.25 {}
 T {cascoded 10 uA sinks, held from 0.3 V to VDD} 0 360 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 460 0 0 {name=MC0 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l15 lab=I_PA}
@@ -112,20 +111,17 @@ C {lab_pin.sym} 2420 550 0 0 {name=l67 lab=X6}
 C {lab_pin.sym} 2380 580 0 0 {name=l68 lab=VG}
 C {lab_pin.sym} 2420 610 0 0 {name=l69 lab=SO}
 C {lab_pin.sym} 2420 580 0 0 {name=l70 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 460 0 0 {name=MC7 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 430 0 0 {name=l71 lab=I_CMP}
-C {lab_pin.sym} 2780 460 0 0 {name=l72 lab=IBIAS}
-C {lab_pin.sym} 2820 490 0 0 {name=l73 lab=X7}
-C {lab_pin.sym} 2820 460 0 0 {name=l74 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 580 0 0 {name=MM7 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 550 0 0 {name=l75 lab=X7}
-C {lab_pin.sym} 2780 580 0 0 {name=l76 lab=VG}
-C {lab_pin.sym} 2820 610 0 0 {name=l77 lab=SO}
-C {lab_pin.sym} 2820 580 0 0 {name=l78 lab=VSS}
 T {enable} 0 720 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MEN l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MEN l=0.13u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l79 lab=SO}
 C {lab_pin.sym} -20 800 0 0 {name=l80 lab=EN}
 C {lab_pin.sym} 20 830 0 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 20 800 0 0 {name=l82 lab=VSS}
 T {opens every sink while the input keeps taking IBIAS, so the pin never floats} 60 780 0 0 0.25 0.25 {}
+T {input clamp} 0 940 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1020 0 0 {name=MCLP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 990 0 0 {name=l83 lab=IBIAS}
+C {lab_pin.sym} -20 1020 0 0 {name=l84 lab=VDD}
+C {lab_pin.sym} 20 1050 0 0 {name=l85 lab=VDD}
+C {lab_pin.sym} 20 1020 0 0 {name=l86 lab=VDD}
+T {off in operation. While VDD ramps the input cannot take IBIAS, and an ideal source would charge the pin far above VDD, so VG would start EN 0.5 V high and every sink would overshoot for tens of ns} 60 1000 0 0 0.25 0.25 {}

@@ -22,21 +22,6 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=bn}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=bn}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
-T {Enable kick} -40 210 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=MEP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 290 0 0 {name=l13 lab=VDD}
-C {lab_pin.sym} -20 320 0 0 {name=l14 lab=EN}
-C {lab_pin.sym} 20 350 0 0 {name=l15 lab=enb}
-C {lab_pin.sym} 20 320 0 0 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 320 0 0 {name=MEN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 290 0 0 {name=l17 lab=enb}
-C {lab_pin.sym} 280 320 0 0 {name=l18 lab=EN}
-C {lab_pin.sym} 320 350 0 0 {name=l19 lab=VSS}
-C {lab_pin.sym} 320 320 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 600 320 0 0 {name=CEK model=cap_cmim w=28.2u l=28.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 290 0 0 {name=l21 lab=enb}
-C {lab_pin.sym} 600 350 0 0 {name=l22 lab=IREF}
-T {1.2 pF kicks IREF to its diode voltage at enable, a 1 pF pad alone takes 60 ns at 10 uA} 640 360 0 0 0.2 0.2 {}
 T {Clock input} -40 530 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MCP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 610 0 0 {name=l23 lab=VDD}

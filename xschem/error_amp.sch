@@ -128,3 +128,17 @@ C {ipin.sym} -300 -360 0 0 {name=p3 lab=EN}
 C {ipin.sym} -300 -340 0 0 {name=p4 lab=INP}
 C {ipin.sym} -300 -320 0 0 {name=p5 lab=INM}
 C {opin.sym} -300 -300 0 0 {name=p6 lab=VCTL}
+C {ipin.sym} -300 -280 0 0 {name=p7 lab=PRESET}
+C {ipin.sym} -300 -260 0 0 {name=p8 lab=PRESET_B}
+T {Preset bypass} -40 1170 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=MZN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1250 0 0 {name=l901 lab=VCTL}
+C {lab_pin.sym} -20 1280 0 0 {name=l902 lab=PRESET}
+C {lab_pin.sym} 20 1310 0 0 {name=l903 lab=cz}
+C {lab_pin.sym} 20 1280 0 0 {name=l904 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1280 0 0 {name=MZP l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1250 0 0 {name=l905 lab=cz}
+C {lab_pin.sym} 280 1280 0 0 {name=l906 lab=PRESET_B}
+C {lab_pin.sym} 320 1310 0 0 {name=l907 lab=VCTL}
+C {lab_pin.sym} 320 1280 0 0 {name=l908 lab=cz}
+T {shorts RZ while VCTL is preset, so CC charges in a few ns instead of RZ CC (19 ns) and VCTL does not step to CC's voltage at release. PMOS in its own well at cz} 40 1320 0 0 0.2 0.2 {}

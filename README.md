@@ -81,21 +81,21 @@ below come from the netlists (`python3 -m wetpulse.netlists`).
 
 | Cell | MOS |
 |---|---|
-| bias | 20 |
+| bias | 19 |
 | clipper | 24 |
 | comparator | 16 |
 | data_path | 66 |
-| delay_line | 48 |
-| error_amp | 18 |
+| delay_line | 46 |
+| error_amp | 20 |
 | pa | 4 |
 | peak_detector | 14 |
-| phase_detector | 134 |
+| phase_detector | 142 |
 | preamp | 10 |
 | threshold_dac | 96 |
 | vref_high | 12 |
 | vref_low | 11 |
 | vref_switch | 9 |
-| wetpulse (top level) | 590 |
+| wetpulse (top level) | 597 |
 
 The top level counts the DLL level's LOCK buffer and the buffers of its logic bridges (12 MOS) besides
 its leaves, and stays under the
