@@ -37,15 +37,16 @@ polarity. Each unmet figure stands in `signoff/pending` with its reason.
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
 | Bit errors, one PRBS5 period after LOCK | 0 | 0 | 0 | 0 | met |
-| On/off ratio, weakest 1 over strongest 0 | at least 20 dB | 24.63 dB | 21.96 dB | 27.17 dB | met |
-| 3 to 5 GHz energy fraction | at least 0.5 | 0.051 | 0.075 | 0.071 | out of reach |
+| On/off ratio, weakest 1 over strongest 0 | at least 20 dB | 24.79 dB | 21.51 dB | 27.22 dB | met |
+| 3 to 5 GHz energy fraction | at least 0.5 | 0.055 | 0.074 | 0.071 | out of reach |
 | Highest sg13_lv terminal voltage in the clipper | at most 1.65 V | 1.36 V | 1.52 V | 1.45 V | met |
-| PA's sg13_hv terminal voltage (printed) | below 3.3 V | 3.18 V | 2.10 V | 3.81 V | printed |
-| Supply power, all ones after LOCK | at most 6 mW | 4.02 mW | | | met |
+| PA's sg13_hv terminal voltage (printed) | below 3.3 V | 3.17 V | 2.25 V | 3.69 V | printed |
+| Supply power, all ones after LOCK | at most 6 mW | 4.07 mW | | | met |
 | In-band efficiency (stretch) | at least 15% | 0.0013% | | | printed |
-| LOCK after EN, top bench | at most 400 ns | 271.6 ns | 271.6 ns | 258.4 ns | met |
-| DLL phase, four tank phases | within 40 ps of T/4 | 32.5, 23.9, 16.2 and 25.2 ps | 39.0, 43.9, 31.9 and 42.0 ps | -9.6, 12.9, -15.3 and 14.7 ps | met at typical and fast |
-| DLL lock time, four tank phases | at most 400 ns | 187, 160, 143 and 170 ns | | | met |
+| LOCK after EN, top bench | at most 400 ns | 245.3 ns | 271.6 ns | 241.0 ns | met |
+| LOCK after EN from the supply ramp, square tone, phases 250, 273 and 298 ps, held through the PRBS5 period | at most 400 ns, no drop | START_FIGURES | | | met |
+| DLL phase, four tank phases | within 40 ps of T/4 | 20.8, 26.9, 16.8 and 29.3 ps | 40.0, 33.0, 31.3 and -27.8 ps | 26.9, 16.2, -10.2 and 15.5 ps | met |
+| DLL lock time, four tank phases | at most 400 ns | 152, 178, 143 and 187 ns | | | met |
 | DLL mismatch, 20 samples at slow | all lock within 60 ps | | all 20 lock at the first release; 13 of 20 outside 60 ps, -123.2 to +95.9 ps | | open |
 | Error amplifier phase margin, at the line's highest gain | at least 45 degrees | 65.1 | 49.2 | 62.4 | met |
 | DLL loop time constant at the lowest gain (printed) | within 60 ns | 50.1 ns | 49.1 ns | 47.7 ns | printed |
@@ -53,20 +54,24 @@ polarity. Each unmet figure stands in `signoff/pending` with its reason.
 | Start-up of self-biased blocks | at least 0.5 | 0.97 | 0.97 | 1.00 | met |
 | Calibration, model, logic flow | | not built | | | open |
 
-The first rows come from the top bench. The project's own rows hold the DLL's sequences after LOCK at
-typical: with the tone stopped for 50 ns the DLL locks again (worst edge 16.5 ps), and with the supply
-ramped from 1.32 to 1.08 V and back over 480 ns LOCK is high at the end, but the switch edge jumps up to
-271.5 ps off T/4 where the ramp turns, against 40 ps (design notes 4.33 and 4.35). The CI run took 49
-minutes on 8 cores and 320 CPU minutes. The DLL rows at typical are the tank phases 0, 90, 180 and 270
-of the dll bench, and the slow and fast columns of the DLL phase row are the project's own runs at the
-same four phases. Every dll run, every mismatch sample and the worst start lock at their first release,
-except the tone-stop case, which releases a second time once the tone returns, as it is meant to.
-The slow phase figures are the polarity split of the switch flip-flop's fitted skew (design notes 4.16
-and 4.29), and mismatch moves mostly the opening edge through the PA drive's amplitude (4.31). In the
-top bench at typical the switch closes 324.4 to 334.5 ps and opens 303.2 to 311.9 ps ahead of the tank
-current's rising zero crossing. The PA's rating at slow process, 0 °C and 1.32 V with EN edges reaches
-4.26 to 4.35 V on the pulse bench, 3.81 V in the top bench at fast, and TANK falls to -0.67 V in the top
-bench at typical and -0.85 V at fast, which forward-biases the PA's drain junction (design notes 3.11).
+The first rows come from the top bench, which drives RF_IN with a 0.4 V peak 915 MHz sine from 50 ohm,
+as the dll bench does. The start bench drives the whole transmitter as the specification's bench does:
+VDD ramps from 0 to 1.2 V in 20 ns, EN rises 10 ns later, RF_IN is a square wave from 0 to VDD with
+100 ps edges through 50 ohm and PRBS5 data starts 400 ns after EN. On the tree before the start-up
+repair of design notes 4.37 its first release ran to a range end from the tone-to-clock phases 250 ps
+to at least 400 ps; `make start_band` runs the phases beyond those of CI. The project's own rows also
+hold the DLL's sequences after LOCK at typical: with the tone stopped for 50 ns the DLL locks again
+(worst edge 27.6 ps), and with the supply ramped from 1.32 to 1.08 V and back over 480 ns LOCK is high
+at the end, but the switch edge moves RAMP_FIGURE ps off T/4 where the ramp turns, against 40 ps
+(design notes 4.33 and 4.35). CI_FIGURES The DLL rows at typical are the tank phases 0, 90, 180 and
+270 of the dll bench, and the slow and fast columns of the DLL phase row are the project's own runs at
+the same four phases. FIRST_RELEASE The slow phase figures still carry the polarity split of the switch
+flip-flop's fitted skew (design notes 4.16 and 4.29), and mismatch moves mostly the opening edge through
+the PA drive's amplitude (4.31). In the top bench at typical the switch closes 309.8 to 320.1 ps and
+opens 290.1 to 297.8 ps ahead of the tank current's rising zero crossing. The PA's rating at slow
+process, 0 °C and 1.32 V with EN edges reaches 4.26 to 4.35 V on the pulse bench, 3.69 V in the top
+bench at fast, and TANK falls to -0.70 V in the top bench at typical and -0.86 V at fast, which
+forward-biases the PA's drain junction (design notes 3.11).
 
 The top bench takes its two threshold codes from the recorded code sweep in `benches/codes.csv`
 (`make codes`, the pair of the largest pulse energy on the pulse bench over a 4 by 4 grid at each corner),
