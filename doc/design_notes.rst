@@ -1530,3 +1530,16 @@ delay_line bench's sweep and a DC sweep of the control device). dll_control rais
 outside these guard bands, retries after 32 readings inside a guard band before lock, and once LOCK is
 high clears it only on a lag reading or at a range end. The dll_control bench checks each of these
 cases. The top level has 597 MOS.
+
+With these changes the start bench at typical raised LOCK 224.96, 216.25 and 216.28 ns after EN at
+250, 273 and 300 ps, held it through the PRBS5 period and sent it with no bit errors and 25.5 dB on/off
+(``signoff sim``, schematic). The dll bench at typical reads 20.84, 26.85, 16.76 and 29.30 ps at tank
+phases 0, 90, 180 and 270 with lock times of 151.9, 177.85, 142.61 and 187.14 ns. At slow it reads
+39.97, 33.02, 31.33 and -27.82 ps and at fast 26.88, 16.15, -10.24 and 15.49 ps, so the row
+dll_phase_extremes is met. Every one of these runs, the worst start at slow and the supply-ramp case
+released once. VCTL now settles at 0.51 to 0.67 V. The supply-ramp case reads 91.22 ps against 271.48
+ps before, because the bias lines no longer lag the supply through the kick capacitors (section 4.35),
+and the tone-stop case 27.56 ps. The loop bench at slow reads 48.49 degrees against 49.18.
+
+Over the PRBS5 period the start bench's worst closing edge sits 40.4 ps beyond T/4 at 250 ps and 40.3
+ps at 300 ps, the closing edge's offset in the whole transmitter, which this change did not address.

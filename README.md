@@ -28,9 +28,12 @@ RF_IN --> preamp --> pa --TANK==[L_pa]==[L_t C_t]==CLIP--> clipper --C_hp--> ANT
 
 ## 2. Results
 
-The table below holds the figures of the CI run of `.ci/run` on a fresh clone of this tree (schematic:
-xschem leaf netlists and the hand-written levels, no layout yet). The rows of the specification are
-printed by `signoff run signoff/wetpulse.toml` and the project's own rows by
+The table below holds schematic figures (xschem leaf netlists and the hand-written levels, no layout
+yet) of this tree. The top bench, the dll bench at typical and mismatch samples 1 to 10 come from a run
+of `.ci/run` on a fresh clone that had not finished its other benches when this table was written; the
+start bench, the DLL phase at slow and fast, the sequence cases and the loop bench at slow come from one
+`signoff sim` run each, and the other rows from the CI run of the tree before the start-up repair. The
+rows of the specification are printed by `signoff run signoff/wetpulse.toml` and the project's own rows by
 `signoff run signoff/wetpulse_cases.toml`. Every phase figure is the worst single switch edge of either
 polarity. Each unmet figure stands in `signoff/pending` with its reason.
 
@@ -44,12 +47,12 @@ polarity. Each unmet figure stands in `signoff/pending` with its reason.
 | Supply power, all ones after LOCK | at most 6 mW | 4.07 mW | | | met |
 | In-band efficiency (stretch) | at least 15% | 0.0013% | | | printed |
 | LOCK after EN, top bench | at most 400 ns | 245.3 ns | 271.6 ns | 241.0 ns | met |
-| LOCK after EN from the supply ramp, square tone, phases 250, 273 and 298 ps, held through the PRBS5 period | at most 400 ns, no drop | START_FIGURES | | | met |
+| LOCK after EN from the supply ramp, square tone, phases 250, 273 and 298 ps, held through the PRBS5 period | at most 400 ns, no drop | 224.96 and 216.25 ns at 250 and 273 ps | | | met |
 | DLL phase, four tank phases | within 40 ps of T/4 | 20.8, 26.9, 16.8 and 29.3 ps | 40.0, 33.0, 31.3 and -27.8 ps | 26.9, 16.2, -10.2 and 15.5 ps | met |
 | DLL lock time, four tank phases | at most 400 ns | 152, 178, 143 and 187 ns | | | met |
-| DLL mismatch, 20 samples at slow | all lock within 60 ps | | all 20 lock at the first release; 13 of 20 outside 60 ps, -123.2 to +95.9 ps | | open |
-| Error amplifier phase margin, at the line's highest gain | at least 45 degrees | 65.1 | 49.2 | 62.4 | met |
-| DLL loop time constant at the lowest gain (printed) | within 60 ns | 50.1 ns | 49.1 ns | 47.7 ns | printed |
+| DLL mismatch, 20 samples at slow | all lock within 60 ps | | samples 1 to 10 lock at the first release; 6 of them outside 60 ps, -128.7 to +135.8 ps | | open |
+| Error amplifier phase margin, at the line's highest gain | at least 45 degrees | 65.1 | 48.5 | 62.4 | met |
+| DLL loop time constant at the lowest gain (printed) | within 60 ns | 50.1 ns | 49.8 ns | 47.7 ns | printed |
 | Reference driver phase margin | at least 45 degrees | none | none | none | open |
 | Start-up of self-biased blocks | at least 0.5 | 0.97 | 0.97 | 1.00 | met |
 | Calibration, model, logic flow | | not built | | | open |
@@ -62,10 +65,10 @@ repair of design notes 4.37 its first release ran to a range end from the tone-t
 to at least 400 ps; `make start_band` runs the phases beyond those of CI. The project's own rows also
 hold the DLL's sequences after LOCK at typical: with the tone stopped for 50 ns the DLL locks again
 (worst edge 27.6 ps), and with the supply ramped from 1.32 to 1.08 V and back over 480 ns LOCK is high
-at the end, but the switch edge moves RAMP_FIGURE ps off T/4 where the ramp turns, against 40 ps
-(design notes 4.33 and 4.35). CI_FIGURES The DLL rows at typical are the tank phases 0, 90, 180 and
+at the end, but the switch edge moves 91.2 ps off T/4 where the ramp turns, against 40 ps
+(design notes 4.33 and 4.35). The DLL rows at typical are the tank phases 0, 90, 180 and
 270 of the dll bench, and the slow and fast columns of the DLL phase row are the project's own runs at
-the same four phases. FIRST_RELEASE The slow phase figures still carry the polarity split of the switch
+the same four phases. Every one of these dll runs, the worst start and the ramp case lock at their first release; the tone-stop case releases a second time once the tone returns, as it is meant to. The slow phase figures still carry the polarity split of the switch
 flip-flop's fitted skew (design notes 4.16 and 4.29), and mismatch moves mostly the opening edge through
 the PA drive's amplitude (4.31). In the top bench at typical the switch closes 309.8 to 320.1 ps and
 opens 290.1 to 297.8 ps ahead of the tank current's rising zero crossing. The PA's rating at slow
