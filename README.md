@@ -29,12 +29,12 @@ RF_IN --> preamp --> pa --TANK==[L_pa]==[L_t C_t]==CLIP--> clipper --C_hp--> ANT
 ## 2. Results
 
 The table below holds schematic figures (xschem leaf netlists and the hand-written levels, no layout
-yet) of this tree. The top bench, the dll bench at typical and mismatch samples 1 to 10 come from a run
-of `.ci/run` on a fresh clone that had not finished its other benches when this table was written; the
-start bench, the DLL phase at slow and fast, the sequence cases and the loop bench at slow come from one
-`signoff sim` run each, and the other rows from the CI run of the tree before the start-up repair. The
-rows of the specification are printed by `signoff run signoff/wetpulse.toml` and the project's own rows by
-`signoff run signoff/wetpulse_cases.toml`. Every phase figure is the worst single switch edge of either
+yet) of this tree. The top bench and the dll bench at typical and slow (with the 20 mismatch samples and
+the project's runs at slow and fast) come from a run of `.ci/run` on a fresh clone that had not finished
+its other benches when this table was written; the start bench, the sequence cases and the loop bench at
+slow come from one `signoff sim` run each, and the other rows from the CI run of the tree before the
+start-up repair. The rows of the specification are printed by `signoff run signoff/wetpulse.toml`
+and the project's own rows by `signoff run signoff/wetpulse_cases.toml`. Every phase figure is the worst single switch edge of either
 polarity. Each unmet figure stands in `signoff/pending` with its reason.
 
 | Row | Limit | Typical | Slow | Fast | Status |
@@ -50,7 +50,7 @@ polarity. Each unmet figure stands in `signoff/pending` with its reason.
 | LOCK after EN from the supply ramp, square tone, phases 250, 273 and 298 ps, held through the PRBS5 period | at most 400 ns, no drop | 224.96 and 216.25 ns at 250 and 273 ps | | | met |
 | DLL phase, four tank phases | within 40 ps of T/4 | 20.8, 26.9, 16.8 and 29.3 ps | 40.0, 33.0, 31.3 and -27.8 ps | 26.9, 16.2, -10.2 and 15.5 ps | met |
 | DLL lock time, four tank phases | at most 400 ns | 152, 178, 143 and 187 ns | | | met |
-| DLL mismatch, 20 samples at slow | all lock within 60 ps | | samples 1 to 10 lock at the first release; 6 of them outside 60 ps, -128.7 to +135.8 ps | | open |
+| DLL mismatch, 20 samples at slow | all lock within 60 ps | | all 20 lock at the first release; 12 of 20 outside 60 ps, -128.7 to +135.8 ps | | open |
 | Error amplifier phase margin, at the line's highest gain | at least 45 degrees | 65.1 | 48.5 | 62.4 | met |
 | DLL loop time constant at the lowest gain (printed) | within 60 ns | 50.1 ns | 49.8 ns | 47.7 ns | printed |
 | Reference driver phase margin | at least 45 degrees | none | none | none | open |
