@@ -270,9 +270,12 @@ wrdata transfer.txt v(vctl)
                 f"the amplifier output spans {outputs.min():.3f} to {outputs.max():.3f} V over "
                 f"{1e3 * SWEEP:.0f} mV on each side of VDD/16 and never reaches {target:.3f} V")
         a_dc = float(np.interp(target, outputs[order], inputs[order]))
+        # A 1 Tohm shunt from every node: with the preset bypass's well at cz, the
+        # operating point at typical met a singular matrix at the B filter copy.
         small = f"""amplifier small signal
 .include {header}
 .include {netlist}
+.option rshunt=1e12
 vdd vdd 0 {vdd}
 va a 0 dc {a_dc} ac 1
 vb b 0 {b_level}
