@@ -25,6 +25,12 @@ LATENCY = BIT
 # Delay-line sweep across the fine range
 LINE_POINTS = 40
 
+# Largest time steps of the line sweep and the detector runs. At typical, 20 ps
+# moved the line's delays by at most 0.6 ps and the detector's filter difference
+# by 0.6 mV against 5 and 10 ps, at a third and a half of the CPU time.
+LINE_STEP = "20p"
+DETECTOR_STEP = "20p"
+
 # Detector probes on each side of its zero, and the rounds allowed to find it
 PROBE = 50e-12
 ROUNDS = 3
@@ -87,7 +93,7 @@ while const.k <= {LINE_POINTS}
   let vnow = const.ends[0] + const.k * const.step
   alter vctl dc = $&vnow
   echo "sweep_vctl $&vnow"
-  tran 5p 18n
+  tran {LINE_STEP} 18n
   meas tran delay trig v(clk) val={vdd / 2} rise=4 targ v(ckd) val={vdd / 2} rise=1 td=14.2n
   echo "sweep_delay $&delay"
   let const.k = const.k + 1
@@ -164,7 +170,7 @@ xpd vdd 0 en ipd drive x preset vctl fa fb lead pact vend clk vnear phase_detect
 vctl vctl 0 0.7
 .control
 set num_threads=1
-tran 10p 160n
+tran {DETECTOR_STEP} 160n
 let split = v(fa) - v(fb)
 meas tran diff avg split from=100n to=160n
 echo "diff = $&diff"
