@@ -66,13 +66,14 @@ let const.v_lo  = v(vlo)[length(v(vlo)) - 1]
 let const.v_pre = v(vpre)[length(v(vpre)) - 1]
 let const.v_hi  = v(vhi)[length(v(vhi)) - 1]
 
-* Fine section across the range
+* Fine section across the range. Steps of at most 20 ps move a delay by at
+* most 0.6 ps against 5 ps (loop bench's line sweep, typical).
 let const.k = 0
 while const.k < const.points
   let const.vset[const.k] = const.v_lo + (const.v_hi - const.v_lo) * const.k / (const.points - 1)
   let vnow = const.vset[const.k]
   alter vctl dc = $&vnow
-  tran 5p 20n
+  tran 20p 20n
   let d_fine = -1
   meas tran d_fine trig v(clk) val=$&const.halfv rise=4 targ v(ckd) val=$&const.halfv rise=1 td=14.2n
   let const.delay[const.k] = d_fine
@@ -85,13 +86,13 @@ end
 * Coarse step at the preset
 let vnow = const.v_pre
 alter vctl dc = $&vnow
-tran 5p 20n
+tran 20p 20n
 let d_out = -1
 meas tran d_out trig v(clk) val=$&const.halfv rise=4 targ v(ckd) val=$&const.halfv rise=1 td=14.2n
 let const.d_out = d_out
 let vnow = const.supply
 alter vcrs dc = $&vnow
-tran 5p 20n
+tran 20p 20n
 let d_in = -1
 meas tran d_in trig v(clk) val=$&const.halfv rise=4 targ v(ckd) val=$&const.halfv rise=1 td=14.2n
 let const.d_in = d_in
@@ -99,7 +100,7 @@ let const.d_in = d_in
 * Longest delay, step in at the low VCTL end
 let vnow = const.v_lo
 alter vctl dc = $&vnow
-tran 5p 20n
+tran 20p 20n
 let d_long = -1
 meas tran d_long trig v(clk) val=$&const.halfv rise=4 targ v(ckd) val=$&const.halfv rise=1 td=14.2n
 let const.d_long = d_long
