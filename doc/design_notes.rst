@@ -1543,3 +1543,44 @@ and the tone-stop case 27.56 ps. The loop bench at slow reads 48.49 degrees agai
 
 Over the PRBS5 period the start bench's worst closing edge sits 40.4 ps beyond T/4 at 250 ps and 40.3
 ps at 300 ps, the closing edge's offset in the whole transmitter, which this change did not address.
+
+4.38 CI past its time limit with the start bench
+------------------------------------------------
+
+The fresh-clone CI run of the start-up repair did not end within 120 minutes. The specification's
+configuration ended after 111 minutes with no figure for ea_phase_margin: the loop bench's line sweep,
+41 transients with steps of at most 5 ps, took 11.4 minutes at typical on its own, and the bench passed
+its 15-minute time-out (a ``signoff sim`` run of the bench at typical on an otherwise idle machine was
+stopped at 15 minutes as well). The project's configuration, which the start bench's three runs had
+grown by about 100 CPU minutes, ran on three of the eight cores and had not ended.
+
+The loop bench's line sweep and detector runs and the delay_line bench's sweep now take steps of at most
+20 ps. Against 5 ps steps the line's delays moved by at most 0.6 ps (scratch runs at five VCTL levels,
+typical) and the detector's filter difference by 0.6 mV against 10 ps steps. The loop bench at typical
+then read 64.78 degrees at the line's highest gain (3.148 ps/mV against 3.144 with 5 ps steps) in 9 CPU
+minutes, and the delay_line bench at typical kept every figure within 0.4 ps of the CI run before
+(epsilon -6.09 against -6.17 ps) in 1.6 CPU minutes against 3.8 (``signoff sim``, schematic). The same
+loop run confirmed the 1 Tohm shunt of the small-signal deck, whose operating point had met a singular
+matrix at the B filter copy at typical.
+
+The two configurations now run on five and four of every eight cores. In the fresh-clone CI run of that
+tree (8 cores) the specification's configuration ended after 83 minutes and the project's after 92. The
+pulse bench's fast run and both of its EN-edge runs passed their 6-minute time-out while all nine slots
+were busy (3 to 5 CPU minutes each in the earlier CI run), so six of the project's rows had no figure
+and the run failed; that time-out is now 15 minutes. Every other row of both configurations had its
+figure. The run took 633 CPU minutes against the budget of 400: 387 for the 35 dll runs, 104 for the
+three start runs, 83 for the three top runs, 23 for the loop bench and 22 for the pulse bench. A dll run
+took about 10 CPU minutes under that load against 8.4 in the earlier CI run. In the fresh-clone CI run with the 15-minute time-out (8 cores) the
+specification's configuration ended after 68 minutes and the project's after 78, with every row of
+both configurations given its figure and every missed row an open item of the pending list. Its CPU
+minutes were 538 (206 for the 24 dll runs of the specification's configuration, 124 for the 11 of the
+project's, 89 for the three start runs, 71 for the three top runs, 23 for the pulse bench and 16 for
+the loop bench), not counting 64 minutes of scratch start runs started on idle cores after the
+specification's configuration had ended. The budget stays missed.
+
+Two ways to cut it were tried in scratch runs and not taken. A larger largest step does not shorten
+the dll bench: 20, 40 and 80 ps gave 4286, 3723 and 3675 accepted points over the first 60 ns in 89 to 91
+CPU seconds, because ngspice cuts the truncation-error tolerance (trtol) from 7 to 1 for the whole circuit
+once dll_control's d_cosim instance is in it. Keeping trtol at 7 took 30% off that stretch, but moved
+the locked phase at typical and tank phase 0 from 20.84 to 26.37 ps and VCTL at the end by 1.8 mV, so
+the dll bench's figures are not converged to a few ps at trtol 7 and it stays at 1.

@@ -29,11 +29,7 @@ RF_IN --> preamp --> pa --TANK==[L_pa]==[L_t C_t]==CLIP--> clipper --C_hp--> ANT
 ## 2. Results
 
 The table below holds schematic figures (xschem leaf netlists and the hand-written levels, no layout
-yet) of this tree. The top bench and the dll bench at typical and slow (with the 20 mismatch samples and
-the project's runs at slow and fast) come from a run of `.ci/run` on a fresh clone that had not finished
-its other benches when this table was written; the start bench, the sequence cases and the loop bench at
-slow come from one `signoff sim` run each, and the other rows from the CI run of the tree before the
-start-up repair. The rows of the specification are printed by `signoff run signoff/wetpulse.toml`
+yet) of this tree, from a run of `.ci/run` on a fresh clone. The rows of the specification are printed by `signoff run signoff/wetpulse.toml`
 and the project's own rows by `signoff run signoff/wetpulse_cases.toml`. Every phase figure is the worst single switch edge of either
 polarity. Each unmet figure stands in `signoff/pending` with its reason.
 
@@ -47,12 +43,12 @@ polarity. Each unmet figure stands in `signoff/pending` with its reason.
 | Supply power, all ones after LOCK | at most 6 mW | 4.07 mW | | | met |
 | In-band efficiency (stretch) | at least 15% | 0.0013% | | | printed |
 | LOCK after EN, top bench | at most 400 ns | 245.3 ns | 271.6 ns | 241.0 ns | met |
-| LOCK after EN from the supply ramp, square tone, phases 250, 273 and 298 ps, held through the PRBS5 period | at most 400 ns, no drop | 224.96 and 216.25 ns at 250 and 273 ps | | | met |
+| LOCK after EN from the supply ramp, square tone, phases 250, 273 and 298 ps, held through the PRBS5 period | at most 400 ns, no drop | 224.96, 216.25 and 216.27 ns | | | met |
 | DLL phase, four tank phases | within 40 ps of T/4 | 20.8, 26.9, 16.8 and 29.3 ps | 40.0, 33.0, 31.3 and -27.8 ps | 26.9, 16.2, -10.2 and 15.5 ps | met |
 | DLL lock time, four tank phases | at most 400 ns | 152, 178, 143 and 187 ns | | | met |
 | DLL mismatch, 20 samples at slow | all lock within 60 ps | | all 20 lock at the first release; 12 of 20 outside 60 ps, -128.7 to +135.8 ps | | open |
-| Error amplifier phase margin, at the line's highest gain | at least 45 degrees | 65.1 | 48.5 | 62.4 | met |
-| DLL loop time constant at the lowest gain (printed) | within 60 ns | 50.1 ns | 49.8 ns | 47.7 ns | printed |
+| Error amplifier phase margin, at the line's highest gain | at least 45 degrees | 64.8 | 48.3 | 62.1 | met |
+| DLL loop time constant at the lowest gain (printed) | within 60 ns | 51.0 ns | 49.6 ns | 48.5 ns | printed |
 | Reference driver phase margin | at least 45 degrees | none | none | none | open |
 | Start-up of self-biased blocks | at least 0.5 | 0.97 | 0.97 | 1.00 | met |
 | Calibration, model, logic flow | | not built | | | open |
@@ -138,6 +134,8 @@ python3 -m pytest -q tests
 `make ci` runs the whole of CI (`.ci/run`): netlists, the logic bench, the tests and `signoff run` on
 every configuration in `signoff/`, and prints the CPU minutes of each bench and their total. The DLL's
 sequences after LOCK (the tone stopped and restored, the supply ramped from 1.32 to 1.08 V and back) are
-rows of `signoff/wetpulse_cases.toml`. One longer run stays outside CI and is recorded in the design
+rows of `signoff/wetpulse_cases.toml`. Two longer runs stay outside CI and are recorded in the design
 notes: `make crossings` (each block's shortest bench at the crossings of process, supply, temperature
-and passives).
+and passives) and `make start_band` (the start bench at the tone-to-clock phases beyond CI's three).
+On 8 cores the fresh-clone CI run of this tree took 78 minutes and 538 CPU minutes, over the budget
+of 400 (design notes 4.38).
