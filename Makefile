@@ -63,7 +63,7 @@ crossings: netlists rtl
 	@cat $(BUILD)/crossings/spec/table.md
 
 # Start bench at the tone-to-clock phases beyond those of CI, outside CI
-START_BAND := 200,225,323,348,373,398,423,448,473,498
+START_BAND := 200,225,323,348,373,398,423,448,473,498,523,548,698,923
 
 start_band: netlists rtl
 	signoff sim $(CASES) start --corner typical --at clock_phase_ps=$(START_BAND) -j $(JOBS) --out $(BUILD)/start_band

@@ -1544,6 +1544,11 @@ and the tone-stop case 27.56 ps. The loop bench at slow reads 48.49 degrees agai
 Over the PRBS5 period the start bench's worst closing edge sits 40.4 ps beyond T/4 at 250 ps and 40.3
 ps at 300 ps, the closing edge's offset in the whole transmitter, which this change did not address.
 
+The start bench at typical was then run at further tone-to-clock phases, one ``signoff sim`` run each
+(schematic). LOCK rose at 224.91 and 224.94 ns after EN at 200 and 225 ps, at 211.92 to 212.15 ns at every 25 ps step from 323 to 548 ps, and at 212.30 and 212.52 ns at 698 and 923 ps, with no drop, no bit error and 25.5 to 25.8 dB on/off in every run. The worst switch edge over the PRBS5 period read 43.6 and 42.4 ps at 200 and 225 ps, 39.6 ps at 323 ps falling to 32.0 ps at 548 ps, 27.5 ps at 698 ps and 38.7 ps at 923 ps (the closing-edge offset of the whole transmitter). No phase run so far raised LOCK and dropped it, or raised it later than 225 ns,
+which is well before a second release could (about 500 ns after the first, dll bench). The phases not
+listed, most of the tone's 1093 ps period, were not run on this tree.
+
 4.38 CI past its time limit with the start bench
 ------------------------------------------------
 

@@ -58,7 +58,7 @@ as the dll bench does. The start bench drives the whole transmitter as the speci
 VDD ramps from 0 to 1.2 V in 20 ns, EN rises 10 ns later, RF_IN is a square wave from 0 to VDD with
 100 ps edges through 50 ohm and PRBS5 data starts 400 ns after EN. On the tree before the start-up
 repair of design notes 4.37 its first release ran to a range end from the tone-to-clock phases 250 ps
-to at least 400 ps; `make start_band` runs the phases beyond those of CI. The project's own rows also
+to at least 400 ps. On this tree `make start_band`, the phases beyond those of CI, raised LOCK once, 212 to 225 ns after EN, and held it at every 25 ps step from 200 to 548 ps and at 698 and 923 ps (design notes 4.37); the rest of the tone's period was not run. The project's own rows also
 hold the DLL's sequences after LOCK at typical: with the tone stopped for 50 ns the DLL locks again
 (worst edge 27.6 ps), and with the supply ramped from 1.32 to 1.08 V and back over 480 ns LOCK is high
 at the end, but the switch edge moves 91.2 ps off T/4 where the ramp turns, against 40 ps
