@@ -24,6 +24,7 @@ integrate = getattr(np, "trapezoid", None) or np.trapz
 # Bench conditions
 # ------------------------------------------------------------------------------
 T_ENABLE = 5e-9
+T_CLOCK = 1.0e-9              # BIT_CLK's first rise after the tone's rising zero crossing at 0
 T_STOP = 600e-9
 RF_AMPLITUDE = 0.4            # 50 ohm source, open-circuit peak
 MAX_LAG = 8                   # launch to switch is about two bit clocks
@@ -174,13 +175,26 @@ def load(folder, name, nodes):
     return t, wave
 
 
+def clock_phase():
+    """Tone-to-clock phase that a row may add to BIT_CLK's first rise; none by default."""
+    text = os.environ.get("SIGNOFF_CLOCK_PHASE_PS")
+    if text is None:
+        return 0.0
+    try:
+        return float(text) * 1e-12
+    except ValueError:
+        raise spice.SimulationError(f"clock_phase_ps is not a number: {text!r}") from None
+
+
 def main():
     folder = spice.environment()[2]
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
     vdd = float(os.environ["SIGNOFF_VDD"])
+    t_clock = T_CLOCK + clock_phase()
+    print(f"clock phase: BIT_CLK's first rise at {t_clock * 1e9:.4f} ns, RF_IN's rising zero crossing at 0")
     fields, nodes, devices, pa_devices, gate = prepare(folder, corner, vdd)
     fields.update(
-        supply=f"vdd vdd 0 {vdd}", t_enable=T_ENABLE, t_enable_end=T_ENABLE + 100e-12, t_clock=1e-9,
+        supply=f"vdd vdd 0 {vdd}", t_enable=T_ENABLE, t_enable_end=T_ENABLE + 100e-12, t_clock=t_clock,
         clock_edge=100e-12, clock_high=BIT / 2 - 100e-12,
         tone=f"vrf rf_src 0 sin(0 {RF_AMPLITUDE} {TANK_FREQUENCY} 0 0 0)", data_start="lock", data_source="",
         name="top", title="top bench: Wetpulse from EN, PRBS5 after LOCK",
