@@ -13,7 +13,7 @@ DESIGN     := pulse dac peak delay_line start
 CASES      := signoff/wetpulse_cases.toml
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists rtl codes crossings start_band test ci clean $(BENCHES) $(DESIGN)
+.PHONY: all netlists rtl codes crossings start_band top_band test ci clean $(BENCHES) $(DESIGN)
 
 all: netlists rtl
 
@@ -68,6 +68,13 @@ START_BAND := 200,225,323,348,373,398,423,448,473,498,523,548,698,923
 start_band: netlists rtl
 	signoff sim $(CASES) start --corner typical --at clock_phase_ps=$(START_BAND) -j $(JOBS) --out $(BUILD)/start_band
 	@cat $(BUILD)/start_band/spec/table.md
+
+# Top bench at tone-to-clock phases beyond those of CI, outside CI
+TOP_BAND := 100,200,300,400,500,600,700,800,900,1000
+
+top_band: netlists rtl
+	signoff sim $(CASES) top --corner typical --at clock_phase_ps=$(TOP_BAND) -j $(JOBS) --out $(BUILD)/top_band
+	@cat $(BUILD)/top_band/spec/table.md
 
 test:
 	python3 -m pytest -q tests

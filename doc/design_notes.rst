@@ -1589,3 +1589,73 @@ CPU seconds, because ngspice cuts the truncation-error tolerance (trtol) from 7 
 once dll_control's d_cosim instance is in it. Keeping trtol at 7 took 30% off that stretch, but moved
 the locked phase at typical and tank phase 0 from 20.84 to 26.37 ps and VCTL at the end by 1.8 mV, so
 the dll bench's figures are not converged to a few ps at trtol 7 and it stays at 1.
+
+4.39 Static phase set by the error amplifier's finite gain
+----------------------------------------------------------
+
+The top bench at typical, with BIT_CLK's first rise 1.01, 1.04 and 1.07 ns after the sine tone's
+rising zero crossing, put the switch's closing edge 307.5 to 309.7 ps and its opening edge 288.5 to
+289.8 ps ahead of the tank current's next rising zero crossing: worst edges of 46.8, 45.6 and 44.5 ps
+against T/4 + 40 ps (``signoff sim`` of the row top_edge_phase, schematic). The dll bench at typical
+passed its rows with 20.8 to 29.3 ps, so nothing held the whole transmitter's edges before that row.
+
+A copy of the top bench's deck at 1.04 ns that saved the DLL's nodes (scratch run, schematic) ended
+with the coarse step in, VCTL at 0.672 V and FA - FB at +3.48 mV. The amplifier alone (DC sweep, inputs
+at 75 mV, VCTL loaded by the line's control device, schematic) needs a difference that moves with VCTL
+because its DC gain is only about 40 (32 dB): FA - FB of +8.9, +7.4, +3.2 and -2.6 mV hold VCTL at 0.45,
+0.51, 0.68 and 0.90 V at typical, +13.5 to +2.4 mV at fast over the same range, and +4.8 to -7.7 mV at
+slow. With the detector's 0.314 mV/ps that is 10 to 28 ps of extra lead at typical, depending on where
+the coarse step leaves VCTL, which a phase reference cannot see. It has three parts: M6 and M9 each
+have about 2 uS of output conductance, and M7's drain sits at n3, about 0.35 V above M3's diode, so M7 copies
+M3's current about 5% high. Longer output devices (M8 and M9 at 2 um, M4 and M6 at 8 um) only lowered
+the slope to 16 mV/V; NMOS cascodes on M6 alone, with their gate at pb, raised the gain to about 500
+but left a fixed -5 mV from M7's VDS.
+
+The output now has three cascodes (error_amp, 23 MOS, the top level 600). MC6 and MC7 share pb, so M6
+and M7 sit at the same VDS whatever VCTL is, and their copying error cancels at the output. MC9's gate is
+at c7, one VGS below pb, so c9 sits near n3 and M9 copies M8 at nearly its own VSD. From VCTL 0.45 to
+0.68 V the FA - FB that holds VCTL is now -0.2 to -0.6 mV at typical, -0.6 to -1.1 mV at slow and +0.1 to
++2.4 mV at fast. Above about 0.8 V MC9 leaves saturation at slow and the gain falls back toward its old value,
+where no lock point lies. The loop bench (``signoff sim``, schematic) reads 64.23, 50.45 and 62.27
+degrees at the line's highest gain at typical, slow and fast (64.78, 48.33 and 62.10 before) and time
+constants of 57.1, 58.7 and 51.0 ns at the lowest gain (51.0, 49.6 and 48.5 before).
+
+With the cascodes (``signoff sim``, schematic, one run per point):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Phases
+     - Worst edge (ps)
+     - Before (ps)
+   * - top, typical, sine tone
+     - BIT_CLK 10, 40, 70 ps
+     - 32.3, 32.0, 31.9
+     - 46.8, 45.6, 44.5
+   * - top, typical, sine tone
+     - BIT_CLK 100 to 500 ps, every 100
+     - 30.4, 31.3, 31.9, 32.2, 31.8
+     -
+   * - dll, typical
+     - tank 0, 90, 180, 270
+     - 7.06, 6.27, 4.18, 8.00
+     - 20.84, 26.85, 16.76, 29.30
+   * - dll, slow
+     - tank 0, 90, 180, 270
+     - 33.89, 32.67, 26.51, -27.64
+     - 40.0, 33.0, 31.3, -27.8
+   * - dll, fast
+     - tank 0, 90, 180, 270
+     - -20.61, -25.78, -21.01, -23.32
+     - 26.9, 16.2, -10.2, 15.5
+   * - dll, slow, worst start
+     - tank 40, retry
+     - 31.44, LOCK at the first release
+     -
+
+In the top bench the closing edge now leads by 293.4 to 305.5 ps and the opening edge by 273.7 to
+283.0 ps. The 20 ps that the closing edge still leads the opening edge by is the polarity skew of
+section 4.16, fitted on the dll bench, which stays (DR36): at slow the two polarities sit 52 ps apart on
+the dll bench and at fast 12 ps the other way, as that finding says, and at slow the closing edge reads
+33.9 ps. Every dll run above released once and LOCK rose at 227.8 to 276.0 ns.

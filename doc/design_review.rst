@@ -400,3 +400,8 @@ came out, held in the table below.
      - Bias lines settled before release, RZ bypassed during preset, LOCK outside guard bands (design
        notes 4.37).
      - Rows square_lock_time and square_lock_drops.
+   * - DR41
+     - The whole transmitter's closing edge sat 45 to 47 ps beyond T/4 at typical, past the dll bench's rows.
+     - high
+     - Cascoded error amplifier outputs hold the static phase whatever VCTL (design notes 4.39).
+     - Rows top_edge_phase and square_edge_phase.

@@ -90,13 +90,13 @@ C {lab_pin.sym} 1220 640 0 0 {name=l46 lab=VDD}
 T {4x MB1 at its L, 20 uA tail at typical} 1240 680 0 0 0.2 0.2 {}
 T {Current outputs} -40 850 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=M6 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 930 0 0 {name=l47 lab=VCTL}
+C {lab_pin.sym} 20 930 0 0 {name=l47 lab=c6}
 C {lab_pin.sym} -20 960 0 0 {name=l48 lab=n2}
 C {lab_pin.sym} 20 990 0 0 {name=l49 lab=VSS}
 C {lab_pin.sym} 20 960 0 0 {name=l50 lab=VSS}
-T {long outputs set the DC gain} 40 1000 0 0 0.2 0.2 {}
+T {long NMOS mirrors, cascoded below} 40 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 960 0 0 {name=M7 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 930 0 0 {name=l51 lab=n3}
+C {lab_pin.sym} 320 930 0 0 {name=l51 lab=c7}
 C {lab_pin.sym} 280 960 0 0 {name=l52 lab=n1}
 C {lab_pin.sym} 320 990 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 320 960 0 0 {name=l54 lab=VSS}
@@ -105,11 +105,11 @@ C {lab_pin.sym} 620 930 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} 580 960 0 0 {name=l56 lab=n3}
 C {lab_pin.sym} 620 990 0 0 {name=l57 lab=n3}
 C {lab_pin.sym} 620 960 0 0 {name=l58 lab=VDD}
-T {W/L of 64: M9 stays saturated with VCTL at 0.96 V and VDD at 1.08 V. L = 0.5 um keeps the mirror pole near 50 MHz} 640 1000 0 0 0.2 0.2 {}
+T {W/L of 64 for a low VSD. L = 0.5 um keeps the mirror pole near 50 MHz} 640 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 960 0 0 {name=M9 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 930 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 880 960 0 0 {name=l60 lab=n3}
-C {lab_pin.sym} 920 990 0 0 {name=l61 lab=VCTL}
+C {lab_pin.sym} 920 990 0 0 {name=l61 lab=c9}
 C {lab_pin.sym} 920 960 0 0 {name=l62 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 1200 960 0 0 {name=CC model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 930 0 0 {name=l63 lab=cz}
@@ -142,3 +142,21 @@ C {lab_pin.sym} 280 1280 0 0 {name=l906 lab=PRESET_B}
 C {lab_pin.sym} 320 1310 0 0 {name=l907 lab=VCTL}
 C {lab_pin.sym} 320 1280 0 0 {name=l908 lab=cz}
 T {shorts RZ while VCTL is preset, so CC charges in a few ns instead of RZ CC (19 ns) and VCTL does not step to CC's voltage at release. PMOS in its own well at cz} 40 1320 0 0 0.2 0.2 {}
+T {Output cascodes} -40 1420 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1530 0 0 {name=MC6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1500 0 0 {name=l101 lab=VCTL}
+C {lab_pin.sym} -20 1530 0 0 {name=l102 lab=pb}
+C {lab_pin.sym} 20 1560 0 0 {name=l103 lab=c6}
+C {lab_pin.sym} 20 1530 0 0 {name=l104 lab=VSS}
+T {MC6 and MC7 share pb, so M6 and M7 sit at the same VDS whatever VCTL is and their error cancels in the output; pb - VGS leaves M6 saturated down to VCTL near 0.35 V} 40 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1530 0 0 {name=MC7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1500 0 0 {name=l105 lab=n3}
+C {lab_pin.sym} 280 1530 0 0 {name=l106 lab=pb}
+C {lab_pin.sym} 320 1560 0 0 {name=l107 lab=c7}
+C {lab_pin.sym} 320 1530 0 0 {name=l108 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1530 0 0 {name=MC9 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1500 0 0 {name=l109 lab=c9}
+C {lab_pin.sym} 880 1530 0 0 {name=l110 lab=c7}
+C {lab_pin.sym} 920 1560 0 0 {name=l111 lab=VCTL}
+C {lab_pin.sym} 920 1530 0 0 {name=l112 lab=VDD}
+T {gate at c7, one VGS below pb: c9 sits one VSG above it, near n3, so M9 copies M8 at nearly its own VSD. From VCTL 0.45 to 0.68 V the offset INP - INM is 0.2 to 0.6 mV at typical, 0.6 to 1.1 mV at slow and -2.4 to -0.1 mV at fast, against -8.9 to -3.2, -4.8 to +1.1 and -13.5 to -7.8 mV without the cascodes (DC runs, schematic)} 940 1570 0 0 0.2 0.2 {}

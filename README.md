@@ -90,7 +90,7 @@ below come from the netlists (`python3 -m wetpulse.netlists`).
 | comparator | 16 |
 | data_path | 66 |
 | delay_line | 46 |
-| error_amp | 20 |
+| error_amp | 23 |
 | pa | 4 |
 | peak_detector | 14 |
 | phase_detector | 142 |
@@ -99,10 +99,10 @@ below come from the netlists (`python3 -m wetpulse.netlists`).
 | vref_high | 12 |
 | vref_low | 11 |
 | vref_switch | 9 |
-| wetpulse (top level) | 597 |
+| wetpulse (top level) | 600 |
 
 The top level counts the DLL level's LOCK buffer and the buffers of its logic bridges (12 MOS) besides
-its leaves, and stays under the
+its leaves, and reaches the
 ceiling of 600 MOS that keeps the top bench within its run time.
 
 ## 4. Use
