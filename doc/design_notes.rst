@@ -1634,8 +1634,16 @@ With the cascodes (``signoff sim``, schematic, one run per point):
      - 32.3, 32.0, 31.9
      - 46.8, 45.6, 44.5
    * - top, typical, sine tone
-     - BIT_CLK 100 to 500 ps, every 100
-     - 30.4, 31.3, 31.9, 32.2, 31.8
+     - BIT_CLK 100 to 1000 ps, every 100
+     - 30.4, 31.3, 31.9, 32.2, 31.8, 31.4, 31.0, 33.2, 33.0, 33.5
+     -
+   * - start, typical, square tone
+     - BIT_CLK 250, 273, 298 ps
+     - -12.6, -11.8, -11.5
+     - 40.4, 40.9, 40.5
+   * - start, typical, square tone
+     - BIT_CLK 200, 350, 525, 700, 875 ps
+     - 11.2, -13.2, -14.0, -13.3, -11.9
      -
    * - dll, typical
      - tank 0, 90, 180, 270
@@ -1654,8 +1662,15 @@ With the cascodes (``signoff sim``, schematic, one run per point):
      - 31.44, LOCK at the first release
      -
 
-In the top bench the closing edge now leads by 293.4 to 305.5 ps and the opening edge by 273.7 to
-283.0 ps. The 20 ps that the closing edge still leads the opening edge by is the polarity skew of
+In the top bench the closing edge now leads by 293.4 to 306.7 ps and the opening edge by 273.4 to
+283.6 ps over the ten phases and the row's three, and LOCK rises at 241.6 to 245.8 ns. The start bench's
+square tone moves both edges about 22 ps later than the sine does: the closing edge leads by 270.6 to
+284.4 ps and the opening edge by 259.2 to 262.1 ps, with LOCK at 212.0 to 229.3 ns, no drop, no bit
+error and 26.3 to 26.5 dB on/off. From BIT_CLK phases 0, 150 and 175 ps LOCK was still low 400 ns after
+EN, so the start bench ended there with no edge figure: the start sequence's first coarse choice, read
+before the detector settles, now misses up to 175 ps (200 ps locked at 229.28 ns with a worst edge of
+11.2 ps). The tree before the cascodes locked from 175 ps at 233.63 ns, with a worst edge of 44.3 ps
+(``signoff sim``, schematic). The 20 ps that the closing edge still leads the opening edge by is the polarity skew of
 section 4.16, fitted on the dll bench, which stays (DR36): at slow the two polarities sit 52 ps apart on
 the dll bench and at fast 12 ps the other way, as that finding says, and at slow the closing edge reads
 33.9 ps. Every dll run above released once and LOCK rose at 227.8 to 276.0 ns.

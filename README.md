@@ -44,11 +44,13 @@ polarity. Each unmet figure stands in `signoff/pending` with its reason.
 | In-band efficiency (stretch) | at least 15% | 0.0013% | | | printed |
 | LOCK after EN, top bench | at most 400 ns | 245.3 ns | 271.6 ns | 241.0 ns | met |
 | LOCK after EN from the supply ramp, square tone, phases 250, 273 and 298 ps, held through the PRBS5 period | at most 400 ns, no drop | 224.96, 216.25 and 216.27 ns | | | met |
-| DLL phase, four tank phases | within 40 ps of T/4 | 20.8, 26.9, 16.8 and 29.3 ps | 40.0, 33.0, 31.3 and -27.8 ps | 26.9, 16.2, -10.2 and 15.5 ps | met |
-| DLL lock time, four tank phases | at most 400 ns | 152, 178, 143 and 187 ns | | | met |
+| DLL phase, dll bench, four tank phases | within 40 ps of T/4 | 7.1, 6.3, 4.2 and 8.0 ps | 33.9, 32.7, 26.5 and -27.6 ps | -20.6, -25.8, -21.0 and -23.3 ps | met |
+| DLL phase, whole transmitter after LOCK, sine tone, BIT_CLK phases 10, 40 and 70 ps | within 40 ps of T/4 | 32.3, 32.0 and 31.9 ps | | | met |
+| DLL phase, whole transmitter over the PRBS5 period, square tone, phases 250, 273 and 298 ps | within 40 ps of T/4 | -12.6, -11.8 and -11.5 ps | | | met |
+| DLL lock time, four tank phases | at most 400 ns | 65, 117, 95 and 117 ns | | | met |
 | DLL mismatch, 20 samples at slow | all lock within 60 ps | | all 20 lock at the first release; 12 of 20 outside 60 ps, -128.7 to +135.8 ps | | open |
-| Error amplifier phase margin, at the line's highest gain | at least 45 degrees | 64.8 | 48.3 | 62.1 | met |
-| DLL loop time constant at the lowest gain (printed) | within 60 ns | 51.0 ns | 49.6 ns | 48.5 ns | printed |
+| Error amplifier phase margin, at the line's highest gain | at least 45 degrees | 64.2 | 50.5 | 62.3 | met |
+| DLL loop time constant at the lowest gain (printed) | within 60 ns | 57.1 ns | 58.7 ns | 51.0 ns | printed |
 | Reference driver phase margin | at least 45 degrees | none | none | none | open |
 | Start-up of self-biased blocks | at least 0.5 | 0.97 | 0.97 | 1.00 | met |
 | Calibration, model, logic flow | | not built | | | open |
@@ -58,16 +60,18 @@ as the dll bench does. The start bench drives the whole transmitter as the speci
 VDD ramps from 0 to 1.2 V in 20 ns, EN rises 10 ns later, RF_IN is a square wave from 0 to VDD with
 100 ps edges through 50 ohm and PRBS5 data starts 400 ns after EN. On the tree before the start-up
 repair of design notes 4.37 its first release ran to a range end from the tone-to-clock phases 250 ps
-to at least 400 ps. On this tree `make start_band`, the phases beyond those of CI, raised LOCK once, 212 to 225 ns after EN, and held it at every 25 ps step from 200 to 548 ps and at 698 and 923 ps (design notes 4.37); the rest of the tone's period was not run. The project's own rows also
+to at least 400 ps. On this tree the start bench at further phases (``signoff sim``, one run each) raised LOCK once, 212 to 229 ns after EN, and held it from 200, 350, 525, 700 and 875 ps, while from 0, 150 and 175 ps LOCK was still low 400 ns after EN (design notes 4.39); `make start_band` lists further phases, which were not run on this tree. The project's own rows also
 hold the DLL's sequences after LOCK at typical: with the tone stopped for 50 ns the DLL locks again
-(worst edge 27.6 ps), and with the supply ramped from 1.32 to 1.08 V and back over 480 ns LOCK is high
-at the end, but the switch edge moves 91.2 ps off T/4 where the ramp turns, against 40 ps
+(worst edge -1.4 ps), and with the supply ramped from 1.32 to 1.08 V and back over 480 ns LOCK is high
+at the end, but the switch edge moves 88.8 ps off T/4 where the ramp turns, against 40 ps
 (design notes 4.33 and 4.35). The DLL rows at typical are the tank phases 0, 90, 180 and
 270 of the dll bench, and the slow and fast columns of the DLL phase row are the project's own runs at
 the same four phases. Every one of these dll runs, the worst start and the ramp case lock at their first release; the tone-stop case releases a second time once the tone returns, as it is meant to. The slow phase figures still carry the polarity split of the switch
 flip-flop's fitted skew (design notes 4.16 and 4.29), and mismatch moves mostly the opening edge through
-the PA drive's amplitude (4.31). In the top bench at typical the switch closes 309.8 to 320.1 ps and
-opens 290.1 to 297.8 ps ahead of the tank current's rising zero crossing. The PA's rating at slow
+the PA drive's amplitude (4.31). In the top bench at typical, from BIT_CLK phases of 10 to 1000 ps after the sine's rising zero crossing
+(`make top_band` and the row's three), the switch closes 293.4 to 306.7 ps and opens 273.4 to 283.6 ps
+ahead of the tank current's rising zero crossing; with the start bench's square tone it closes 270.6 to
+284.4 ps and opens 259.2 to 262.1 ps ahead (design notes 4.39). The PA's rating at slow
 process, 0 °C and 1.32 V with EN edges reaches 4.26 to 4.35 V on the pulse bench, 3.69 V in the top
 bench at fast, and TANK falls to -0.70 V in the top bench at typical and -0.86 V at fast, which
 forward-biases the PA's drain junction (design notes 3.11).
