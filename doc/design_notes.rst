@@ -1674,3 +1674,11 @@ before the detector settles, now misses up to 175 ps (200 ps locked at 229.28 ns
 section 4.16, fitted on the dll bench, which stays (DR36): at slow the two polarities sit 52 ps apart on
 the dll bench and at fast 12 ps the other way, as that finding says, and at slow the closing edge reads
 33.9 ps. Every dll run above released once and LOCK rose at 227.8 to 276.0 ns.
+
+The fresh-clone CI run of this tree (8 cores) was green in 42 minutes and 277.7 CPU minutes, within the
+budget of 400 (against 538 in the run of section 4.38): the dll runs lock sooner and meet their stop rule
+earlier (85.8 CPU minutes for the specification's 24 dll runs, 60.2 for the project's 11), and the
+three start runs took 42.2 and the three new top runs 30.9. Its figures for the runs listed above are
+the same as those of ``signoff sim``, and the top bench at typical, slow and fast read worst edges of 32.2, 95.9
+and -9.8 ps (46.9, 101.5 and 43.9 before; only typical is a row). The worst of the 20 mismatch samples
+at slow moved from +135.76 to +139.45 ps, still 12 of them outside 60 ps (open, DR36 and section 4.31).

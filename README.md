@@ -36,19 +36,19 @@ polarity. Each unmet figure stands in `signoff/pending` with its reason.
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
 | Bit errors, one PRBS5 period after LOCK | 0 | 0 | 0 | 0 | met |
-| On/off ratio, weakest 1 over strongest 0 | at least 20 dB | 24.79 dB | 21.51 dB | 27.22 dB | met |
-| 3 to 5 GHz energy fraction | at least 0.5 | 0.055 | 0.074 | 0.071 | out of reach |
+| On/off ratio, weakest 1 over strongest 0 | at least 20 dB | 24.91 dB | 21.63 dB | 28.17 dB | met |
+| 3 to 5 GHz energy fraction | at least 0.5 | 0.060 | 0.074 | 0.071 | out of reach |
 | Highest sg13_lv terminal voltage in the clipper | at most 1.65 V | 1.36 V | 1.52 V | 1.45 V | met |
 | PA's sg13_hv terminal voltage (printed) | below 3.3 V | 3.17 V | 2.25 V | 3.69 V | printed |
 | Supply power, all ones after LOCK | at most 6 mW | 4.07 mW | | | met |
-| In-band efficiency (stretch) | at least 15% | 0.0013% | | | printed |
+| In-band efficiency (stretch) | at least 15% | 0.0014% | | | printed |
 | LOCK after EN, top bench | at most 400 ns | 245.3 ns | 271.6 ns | 241.0 ns | met |
-| LOCK after EN from the supply ramp, square tone, phases 250, 273 and 298 ps, held through the PRBS5 period | at most 400 ns, no drop | 224.96, 216.25 and 216.27 ns | | | met |
+| LOCK after EN from the supply ramp, square tone, phases 250, 273 and 298 ps, held through the PRBS5 period | at most 400 ns, no drop | 224.96, 224.99 and 225.02 ns | | | met |
 | DLL phase, dll bench, four tank phases | within 40 ps of T/4 | 7.1, 6.3, 4.2 and 8.0 ps | 33.9, 32.7, 26.5 and -27.6 ps | -20.6, -25.8, -21.0 and -23.3 ps | met |
 | DLL phase, whole transmitter after LOCK, sine tone, BIT_CLK phases 10, 40 and 70 ps | within 40 ps of T/4 | 32.3, 32.0 and 31.9 ps | | | met |
 | DLL phase, whole transmitter over the PRBS5 period, square tone, phases 250, 273 and 298 ps | within 40 ps of T/4 | -12.6, -11.8 and -11.5 ps | | | met |
 | DLL lock time, four tank phases | at most 400 ns | 65, 117, 95 and 117 ns | | | met |
-| DLL mismatch, 20 samples at slow | all lock within 60 ps | | all 20 lock at the first release; 12 of 20 outside 60 ps, -128.7 to +135.8 ps | | open |
+| DLL mismatch, 20 samples at slow | all lock within 60 ps | | all 20 lock at the first release; 12 of 20 outside 60 ps, -128.7 to +139.5 ps | | open |
 | Error amplifier phase margin, at the line's highest gain | at least 45 degrees | 64.2 | 50.5 | 62.3 | met |
 | DLL loop time constant at the lowest gain (printed) | within 60 ns | 57.1 ns | 58.7 ns | 51.0 ns | printed |
 | Reference driver phase margin | at least 45 degrees | none | none | none | open |
@@ -140,6 +140,6 @@ every configuration in `signoff/`, and prints the CPU minutes of each bench and 
 sequences after LOCK (the tone stopped and restored, the supply ramped from 1.32 to 1.08 V and back) are
 rows of `signoff/wetpulse_cases.toml`. Two longer runs stay outside CI and are recorded in the design
 notes: `make crossings` (each block's shortest bench at the crossings of process, supply, temperature
-and passives) and `make start_band` (the start bench at the tone-to-clock phases beyond CI's three).
-On 8 cores the fresh-clone CI run of this tree took 78 minutes and 538 CPU minutes, over the budget
-of 400 (design notes 4.38).
+and passives) `make start_band` (the start bench at the tone-to-clock phases beyond CI's three) and `make top_band`
+(the top bench at BIT_CLK phases beyond CI's three). On 8 cores the fresh-clone CI run of this tree took
+42 minutes and 277.7 CPU minutes, within the budget of 400 (design notes 4.39).
