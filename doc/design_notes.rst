@@ -1670,7 +1670,9 @@ error and 26.3 to 26.5 dB on/off. From BIT_CLK phases 0, 150 and 175 ps LOCK was
 EN, so the start bench ended there with no edge figure: the start sequence's first coarse choice, read
 before the detector settles, now misses up to 175 ps (200 ps locked at 229.28 ns with a worst edge of
 11.2 ps). The tree before the cascodes locked from 175 ps at 233.63 ns, with a worst edge of 44.3 ps
-(``signoff sim``, schematic). The 20 ps that the closing edge still leads the opening edge by is the polarity skew of
+(``signoff sim``, schematic). A scratch copy of the 175 ps run with the data 600 ns after EN raised LOCK
+after the retry at 434.73 ns, with no drop, and over its PRBS5 period the closing edge led by 269.0 to
+278.7 ps and the opening edge by 261.6 to 270.5 ps, a worst edge of -11.6 ps (schematic). The 20 ps that the closing edge still leads the opening edge by is the polarity skew of
 section 4.16, fitted on the dll bench, which stays (DR36): at slow the two polarities sit 52 ps apart on
 the dll bench and at fast 12 ps the other way, as that finding says, and at slow the closing edge reads
 33.9 ps. Every dll run above released once and LOCK rose at 227.8 to 276.0 ns.
