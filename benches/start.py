@@ -36,21 +36,11 @@ if lock_now > {{half}}
 end"""
 
 
-def clock_phase():
-    text = os.environ.get("SIGNOFF_CLOCK_PHASE_PS")
-    if text is None:
-        raise spice.SimulationError("SIGNOFF_CLOCK_PHASE_PS is not set: the row must give clock_phase_ps")
-    try:
-        return float(text) * 1e-12
-    except ValueError:
-        raise spice.SimulationError(f"clock_phase_ps is not a number: {text!r}") from None
-
-
 def main():
     folder = spice.environment()[2]
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    phase = clock_phase()
+    phase = top.clock_phase()
     print(f"clock phase: BIT_CLK's first rise at {(T_CLOCK + phase) * 1e9:.4f} ns, RF_IN's at {T_TONE * 1e9:.4f} ns")
     fields, nodes, devices, pa_devices, gate = top.prepare(folder, corner, vdd)
     fields.update(

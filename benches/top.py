@@ -175,11 +175,14 @@ def load(folder, name, nodes):
     return t, wave
 
 
-def clock_phase():
-    """Tone-to-clock phase that a row may add to BIT_CLK's first rise; none by default."""
+def clock_phase(default=None):
+    """Tone-to-clock phase that a row adds to BIT_CLK's first rise, in seconds; without one, default,
+    or an error where default is None."""
     text = os.environ.get("SIGNOFF_CLOCK_PHASE_PS")
     if text is None:
-        return 0.0
+        if default is None:
+            raise spice.SimulationError("SIGNOFF_CLOCK_PHASE_PS is not set: the row must give clock_phase_ps")
+        return default
     try:
         return float(text) * 1e-12
     except ValueError:
@@ -190,7 +193,7 @@ def main():
     folder = spice.environment()[2]
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    t_clock = T_CLOCK + clock_phase()
+    t_clock = T_CLOCK + clock_phase(default=0.0)
     print(f"clock phase: BIT_CLK's first rise at {t_clock * 1e9:.4f} ns, RF_IN's rising zero crossing at 0")
     fields, nodes, devices, pa_devices, gate = prepare(folder, corner, vdd)
     fields.update(
