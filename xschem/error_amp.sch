@@ -148,7 +148,7 @@ C {lab_pin.sym} 20 1500 0 0 {name=l101 lab=VCTL}
 C {lab_pin.sym} -20 1530 0 0 {name=l102 lab=pb}
 C {lab_pin.sym} 20 1560 0 0 {name=l103 lab=c6}
 C {lab_pin.sym} 20 1530 0 0 {name=l104 lab=VSS}
-T {MC6 and MC7 share pb, so M6 and M7 sit at the same VDS whatever VCTL is and their error cancels in the output; pb - VGS leaves M6 saturated down to VCTL near 0.35 V} 40 1570 0 0 0.2 0.2 {}
+T {MC6 and MC7 share pb, so M6 and M7 sit at the same VDS whatever VCTL is and their error cancels in the output; pb - VGS leaves M6 saturated at VCTL 0.45 V, the lowest point of the DC runs} 40 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1530 0 0 {name=MC7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1500 0 0 {name=l105 lab=n3}
 C {lab_pin.sym} 280 1530 0 0 {name=l106 lab=pb}
