@@ -62,8 +62,8 @@ crossings: netlists rtl
 	    --corner $(CROSSINGS) -j $(JOBS) --out $(BUILD)/crossings
 	@cat $(BUILD)/crossings/spec/table.md
 
-# Start bench at the tone-to-clock phases beyond those of CI, outside CI
-START_BAND := 200,225,323,348,373,398,423,448,473,498,523,548,698,923
+# Start bench over the whole tone period in 25 ps steps, outside CI
+START_BAND := $(shell seq -s, 0 25 1075)
 
 start_band: netlists rtl
 	signoff sim $(CASES) start --corner typical --at clock_phase_ps=$(START_BAND) -j $(JOBS) --out $(BUILD)/start_band

@@ -15,6 +15,13 @@ module dll_control (
     output reg  lock
 );
 
+    // Bit clocks from EN before the first coarse choice, whether or not P is
+    // active yet. VCTL's preset follows the bias lines' start and still rises
+    // for about 37 ns after EN at typical, and the line's delay moves with it,
+    // about 105 ps over the last 9 ns (start bench, schematic), so that a
+    // choice read any earlier can be wrong.
+    localparam int SETTLE_CLOCKS  = 12;
+
     // Bit clocks with P activity before the coarse choice and the release
     localparam int CHOICE_CLOCKS  = 4;
     localparam int RELEASE_CLOCKS = 6;
@@ -22,6 +29,7 @@ module dll_control (
     localparam int END_READINGS   = 32;
     localparam int P_LOSS_CLOCKS  = 2;
 
+    reg [3:0] settle_count;
     reg [3:0] active_count;
     reg [6:0] lead_count;
     reg [6:0] end_count;
@@ -35,6 +43,7 @@ module dll_control (
             coarse          <= 1'b0;
             preset          <= 1'b1;
             lock            <= 1'b0;
+            settle_count    <= '0;
             active_count    <= '0;
             lead_count      <= '0;
             end_count       <= '0;
@@ -44,17 +53,27 @@ module dll_control (
             chosen          <= 1'b0;
         end else if (preset) begin
 
-            // Waiting for P, VCTL held at its preset
-            active_count <= p_active ? active_count + 1'b1 : '0;
-            last_lead    <= lead;
+            if (settle_count != SETTLE_CLOCKS - 1)
+                settle_count <= settle_count + 1'b1;
+
+            // Waiting for P, VCTL held at its preset. Before the choice the
+            // count of clocks with P stops at the choice's clock, so that the
+            // choice waits for the settling time as well.
+            if (!p_active)
+                active_count <= '0;
+            else if (chosen || active_count != CHOICE_CLOCKS - 1)
+                active_count <= active_count + 1'b1;
+            last_lead <= lead;
 
             // X alternates its polarity every bit clock, so the choice reads
             // one clock of each. The step goes in only when both read lag,
             // because a split reading lies at a window edge where either
             // choice is in range. Every retry flips the step instead.
-            if (p_active && active_count == CHOICE_CLOCKS - 1 && !chosen) begin
-                coarse <= released_before ? !coarse : !(lead || last_lead);
-                chosen <= 1'b1;
+            if (p_active && active_count == CHOICE_CLOCKS - 1 && !chosen
+                    && settle_count == SETTLE_CLOCKS - 1) begin
+                coarse       <= released_before ? !coarse : !(lead || last_lead);
+                chosen       <= 1'b1;
+                active_count <= CHOICE_CLOCKS;
             end
 
             // Release two clocks after the choice, once the line has taken

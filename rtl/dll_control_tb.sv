@@ -6,6 +6,7 @@
 module dll_control_tb;
 
     localparam int PERIOD   = 4372;
+    localparam int SETTLE   = 12;
     localparam int RELEASE  = 6;
     localparam int READINGS = 40;
     localparam int ENDS     = 32;
@@ -72,12 +73,30 @@ module dll_control_tb;
         en = 1'b1;
     endtask
 
+    // Clocks without P until the settling time from EN has passed
+    task automatic settle();
+        step(1'b0, 1'b0, 1'b0, SETTLE);
+    endtask
+
     initial begin
 
         // Reset
         restart();
 
-        // Step chosen after four active clocks, release after six
+        // With P from the first clock, the choice waits twelve clocks from EN
+        // (the first of them passes inside restart)
+        step(1'b0, 1'b1, 1'b0, SETTLE - 2);
+        expect_state("no choice within eleven clocks of EN", 1'b0, 1'b1, 1'b0);
+        step(1'b0, 1'b1, 1'b0);
+        expect_state("lag at the twelfth clock puts the step in", 1'b1, 1'b1, 1'b0);
+        step(1'b1, 1'b1, 1'b0);
+        expect_state("no release one clock after the choice", 1'b1, 1'b1, 1'b0);
+        step(1'b1, 1'b1, 1'b0);
+        expect_state("release two clocks after the choice", 1'b1, 1'b0, 1'b0);
+
+        // Step chosen after four active clocks, release after six, once settled
+        restart();
+        settle();
         step(1'b0, 1'b0, 1'b0, 3);
         expect_state("no release without P", 1'b0, 1'b1, 1'b0);
         step(1'b0, 1'b1, 1'b0, 3);
@@ -142,6 +161,7 @@ module dll_control_tb;
 
         // After reset the first choice follows the sampler again: lead keeps the step out
         restart();
+        settle();
         step(1'b1, 1'b1, 1'b0, RELEASE);
         expect_state("release on lead: step out", 1'b0, 1'b0, 1'b0);
 
@@ -152,11 +172,13 @@ module dll_control_tb;
         expect_state("EN low drops lock at once", 1'b0, 1'b1, 1'b0);
 
         // One polarity reading lag is a window edge: the step stays out
+        settle();
         step(1'b0, 1'b1, 1'b0, 2);
         step(1'b1, 1'b1, 1'b0);
         step(1'b0, 1'b1, 1'b0);
         expect_state("split reading keeps the step out", 1'b0, 1'b1, 1'b0);
         restart();
+        settle();
         step(1'b1, 1'b1, 1'b0, 2);
         step(1'b0, 1'b1, 1'b0, 2);
         expect_state("two lag readings put the step in", 1'b1, 1'b1, 1'b0);
@@ -165,6 +187,7 @@ module dll_control_tb;
 
         // Lead readings inside a guard band never raise lock, and 32 of them retry
         restart();
+        settle();
         step(1'b1, 1'b1, 1'b0, RELEASE);
         expect_state("release for the guard band case", 1'b0, 1'b0, 1'b0);
         guard = 1'b1;
