@@ -1684,3 +1684,69 @@ three start runs took 42.2 and the three new top runs 30.9. Its figures for the 
 the same as those of ``signoff sim``, and the top bench at typical, slow and fast read worst edges of 32.2, 95.9
 and -9.8 ps (46.9, 101.5 and 43.9 before; only typical is a row). The worst of the 20 mismatch samples
 at slow moved from +135.76 to +139.45 ps, still 12 of them outside 60 ps (open, DR36 and section 4.31).
+
+4.40 First coarse choice before the preset settles
+--------------------------------------------------
+
+The start bench at typical (square tone) with the tone-to-clock phases 100 and 137 ps, added to the rows
+square_lock_time and square_lock_drops, ended with LOCK low 400 ns after EN on the tree of section 4.39
+(``signoff sim``, schematic): the first release left the coarse step out, the loop settled in the low
+guard band, and only the retry could lock, too late for the row.
+
+A copy of the 100 ps run that saved the DLL's nodes up to 130 ns (scratch, schematic) shows VCTL's preset
+still rising after EN behind the bias lines' start: 0.5416 V at the first bit clock with P, 14.9 ns after
+EN, then 0.5904, 0.6134 and 0.6249 V at the next three, 0.6306 V one clock later and 0.6336 V at the
+release, 36.7 ns after EN. The line's delay from BIT_CLK to CKD moved with it, 2389, 2142, 2044 and
+1998 ps at 21.6, 25.8, 30.0 and 34.4 ns, and settled near 1975 ps. The coarse choice, read at the fourth
+clock with P (28.0 ns) from that clock and the one before, therefore saw the line about 100 ps from where
+it settled. The readings were lead at 23.6 ns and lag at 28.0 ns, a split that leaves the step out, and
+lag from then on. The preamp's input coupling (50 kohm and 0.9 pF, 45 ns) was still settling as well,
+but it moved P's phase against RF_IN by only 6 ps between the choice and the release. The same copy at
+slow put VCTL within 1 mV of its settled preset only about 65 ns after EN; at fast the 100 ps run chose
+the step in on unsettled readings and VCTL ran toward the low end (0.439 V at 83 ns, still falling). With
+the sine tone of the dll and top benches P becomes active later, and the release came 66 to 71 ns after
+EN at typical, 53 ns at fast and 92 to 101 ns at slow on the dll bench (fresh-clone CI run of the tree
+of section 4.39), when the readings had settled at typical and slow.
+
+dll_control now makes its first coarse choice only once twelve bit clocks have passed since EN (48 to
+52 ns, depending on BIT_CLK's phase), besides the four clocks with P, and releases two clocks with P
+after the choice as before. A sine start at typical and slow chooses at the same clock as before, and at
+fast about two clocks later. At slow with the square tone P first shows about 50 ns after EN, so the
+choice comes near 63 ns, when the preset is within about 2 mV of its value at the old release (74 ns). The retry, which
+flips the step without a reading, and the rules for LOCK, the guard bands and the range ends are
+unchanged; the dll_control bench checks the wait with P active from the first clock.
+
+With this change (``signoff sim``, schematic, one run per point):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Phase
+     - LOCK after EN (ns)
+     - Worst edge (ps)
+   * - start, typical, square tone
+     - BIT_CLK 0, 100, 137, 175 ps
+     - 233.45, 233.55, 233.59, 233.63, held
+     - -11.7, -11.4, -11.5, -11.6
+   * - start, slow, square tone
+     - BIT_CLK 100 ps
+     - 268.55, held
+     - 104.4
+   * - start, fast, square tone
+     - BIT_CLK 100 ps
+     - 233.55, held
+     - -31.5
+   * - top, fast, sine tone
+     - BIT_CLK 0 ps
+     - 240.95
+     - -9.8
+   * - dll, fast, sine tone
+     - tank 0
+     - 240.95
+     - -20.84
+
+Every start run above raised LOCK once and held it, and sent its PRBS5 period with no bit error and
+24.5 to 30.1 dB on/off. The top and dll runs at fast read the same LOCK time as before the change, and the same worst edges
+within 0.3 ps (-9.8 and -20.61 ps before). The slow start run's 104.4 ps is the polarity split of section
+4.16 that the top bench at slow shows as well (95.9 ps); the start rows hold typical only.

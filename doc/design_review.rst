@@ -405,3 +405,8 @@ came out, held in the table below.
      - high
      - Cascoded error amplifier outputs hold the static phase whatever VCTL (design notes 4.39).
      - Rows top_edge_phase and square_edge_phase.
+   * - DR42
+     - The first coarse choice read VCTL's preset still rising after EN; square-tone starts locked late.
+     - high
+     - First choice twelve bit clocks after EN (design notes 4.40).
+     - Rows square_lock_time and square_lock_drops at 100 and 137 ps; make start_band.

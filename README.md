@@ -60,7 +60,11 @@ as the dll bench does. The start bench drives the whole transmitter as the speci
 VDD ramps from 0 to 1.2 V in 20 ns, EN rises 10 ns later, RF_IN is a square wave from 0 to VDD with
 100 ps edges through 50 ohm and PRBS5 data starts 400 ns after EN. On the tree before the start-up
 repair of design notes 4.37 its first release ran to a range end from the tone-to-clock phases 250 ps
-to at least 400 ps. On this tree the start bench at further phases (``signoff sim``, one run each) raised LOCK once, 212 to 229 ns after EN, and held it from 200, 350, 525, 700 and 875 ps, while from 0, 150 and 175 ps LOCK was still low 400 ns after EN (design notes 4.39); `make start_band` lists further phases, which were not run on this tree. The project's own rows also
+to at least 400 ps. The DLL's first coarse choice waits twelve bit clocks after EN, until VCTL's preset has settled
+(design notes 4.40). With that wait the start bench (``signoff sim``, one run each) raised LOCK once at
+233.45, 233.55, 233.59 and 233.63 ns after EN from 0, 100, 137 and 175 ps and held it through the PRBS5
+period, with worst switch edges of -11.4 to -11.7 ps; `make start_band` runs the whole tone period in
+25 ps steps. The project's own rows also
 hold the DLL's sequences after LOCK at typical: with the tone stopped for 50 ns the DLL locks again
 (worst edge -1.4 ps), and with the supply ramped from 1.32 to 1.08 V and back over 480 ns LOCK is high
 at the end, but the switch edge moves 88.8 ps off T/4 where the ramp turns, against 40 ps
