@@ -15,8 +15,9 @@ DLL lock from enable against the real tank current
 .param ramp           = 0
 .param tone_stop      = 0
 .param retry          = 0
-* A second release takes about 500 ns after the first: 64 end readings, the
-* preset hold and the lock readings, so only the retry case runs to 1 us.
+* A second release comes over 200 ns after the first (the loop's run into a
+* guard band, 32 readings there and the preset hold) and LOCK 40 readings
+* later, so only the retry case runs to 1 us.
 .param plain_ns       = {retry > 0.5 ? 1000 : 600}
 .param stop_ns        = {ramp > 0.5 ? 1200 : (tone_stop > 0.5 ? 1000 : plain_ns)}
 
