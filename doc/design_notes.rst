@@ -1750,3 +1750,14 @@ Every start run above raised LOCK once and held it, and sent its PRBS5 period wi
 24.5 to 30.1 dB on/off. The top and dll runs at fast read the same LOCK time as before the change, and the same worst edges
 within 0.3 ps (-9.8 and -20.61 ps before). The slow start run's 104.4 ps is the polarity split of section
 4.16 that the top bench at slow shows as well (95.9 ps); the start rows hold typical only.
+
+The fresh-clone CI run of this change (8 cores) was green in 49 minutes and 334.1 CPU minutes, within the
+budget of 400 (81.0 for the five start runs, 93.0 and 65.4 for the two configurations' dll runs, 35.7
+and 35.9 for their top runs). The start rows read LOCK at 233.55, 233.59, 233.71, 233.73 and 242.50 ns
+and worst edges of -11.4, -11.5, -13.3, -12.0 and -11.5 ps at 100, 137, 250, 273 and 298 ps (224.96 to
+225.02 ns and -12.6 to -11.5 ps at the last three before). Every sine-tone figure at typical and slow is
+the one of section 4.39 (the dll bench's tank phases, the worst start, the tone-stop and ramp cases, the
+20 mismatch samples at slow with their worst edge of +139.45 ps, the top bench), and the dll bench at
+fast reads -20.84, -25.79, -21.07 and -23.30 ps against -20.61, -25.78, -21.01 and -23.32 ps, every
+run released once. The listed misses are unchanged: mismatch -128.74 to +139.45 ps, the ramp case
+88.77 ps, the band fraction 0.060, 0.074 and 0.071, the PA's 4.35 V with EN edges.

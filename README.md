@@ -43,10 +43,10 @@ polarity. Each unmet figure stands in `signoff/pending` with its reason.
 | Supply power, all ones after LOCK | at most 6 mW | 4.07 mW | | | met |
 | In-band efficiency (stretch) | at least 15% | 0.0014% | | | printed |
 | LOCK after EN, top bench | at most 400 ns | 245.3 ns | 271.6 ns | 241.0 ns | met |
-| LOCK after EN from the supply ramp, square tone, phases 250, 273 and 298 ps, held through the PRBS5 period | at most 400 ns, no drop | 224.96, 224.99 and 225.02 ns | | | met |
-| DLL phase, dll bench, four tank phases | within 40 ps of T/4 | 7.1, 6.3, 4.2 and 8.0 ps | 33.9, 32.7, 26.5 and -27.6 ps | -20.6, -25.8, -21.0 and -23.3 ps | met |
+| LOCK after EN from the supply ramp, square tone, phases 100, 137, 250, 273 and 298 ps, held through the PRBS5 period | at most 400 ns, no drop | 233.55, 233.59, 233.71, 233.73 and 242.50 ns | | | met |
+| DLL phase, dll bench, four tank phases | within 40 ps of T/4 | 7.1, 6.3, 4.2 and 8.0 ps | 33.9, 32.7, 26.5 and -27.6 ps | -20.8, -25.8, -21.1 and -23.3 ps | met |
 | DLL phase, whole transmitter after LOCK, sine tone, BIT_CLK phases 10, 40 and 70 ps | within 40 ps of T/4 | 32.3, 32.0 and 31.9 ps | | | met |
-| DLL phase, whole transmitter over the PRBS5 period, square tone, phases 250, 273 and 298 ps | within 40 ps of T/4 | -12.6, -11.8 and -11.5 ps | | | met |
+| DLL phase, whole transmitter over the PRBS5 period, square tone, phases 100, 137, 250, 273 and 298 ps | within 40 ps of T/4 | -11.4, -11.5, -13.3, -12.0 and -11.5 ps | | | met |
 | DLL lock time, four tank phases | at most 400 ns | 65, 117, 95 and 117 ns | | | met |
 | DLL mismatch, 20 samples at slow | all lock within 60 ps | | all 20 lock at the first release; 12 of 20 outside 60 ps, -128.7 to +139.5 ps | | open |
 | Error amplifier phase margin, at the line's highest gain | at least 45 degrees | 64.2 | 50.5 | 62.3 | met |
@@ -144,6 +144,6 @@ every configuration in `signoff/`, and prints the CPU minutes of each bench and 
 sequences after LOCK (the tone stopped and restored, the supply ramped from 1.32 to 1.08 V and back) are
 rows of `signoff/wetpulse_cases.toml`. Two longer runs stay outside CI and are recorded in the design
 notes: `make crossings` (each block's shortest bench at the crossings of process, supply, temperature
-and passives) `make start_band` (the start bench at the tone-to-clock phases beyond CI's three) and `make top_band`
+and passives) `make start_band` (the start bench over the whole tone period in 25 ps steps) and `make top_band`
 (the top bench at BIT_CLK phases beyond CI's three). On 8 cores the fresh-clone CI run of this tree took
-42 minutes and 277.7 CPU minutes, within the budget of 400 (design notes 4.39).
+49 minutes and 334.1 CPU minutes, within the budget of 400 (design notes 4.40).
