@@ -18,8 +18,8 @@ module dll_control (
     // Bit clocks from EN before the first coarse choice, whether or not P is
     // active yet. VCTL's preset follows the bias lines' start and still rises
     // for about 37 ns after EN at typical, and the line's delay moves with it,
-    // about 105 ps over the last 9 ns (start bench, schematic), so that a
-    // choice read any earlier can be wrong.
+    // about 105 ps over the last 9 ns (a scratch copy of the start bench at
+    // 100 ps, schematic), so that a choice read any earlier can be wrong.
     localparam int SETTLE_CLOCKS  = 12;
 
     // Bit clocks with P activity before the coarse choice and the release
