@@ -1761,3 +1761,58 @@ the one of section 4.39 (the dll bench's tank phases, the worst start, the tone-
 fast reads -20.84, -25.79, -21.07 and -23.30 ps against -20.61, -25.78, -21.01 and -23.32 ps, every
 run released once. The listed misses are unchanged: mismatch -128.74 to +139.45 ps, the ramp case
 88.77 ps, the band fraction 0.060, 0.074 and 0.071, the PA's 4.35 V with EN edges.
+
+``make start_band`` then ran the start bench at typical over the whole tone period, 0 to 1075 ps in 25 ps
+steps (44 ``signoff sim`` runs, schematic; called twice, 0 to 375 ps and 400 to 1075 ps, because the CI
+run came between). In every run LOCK rose once, 233.45 to 243.15 ns after EN, and held through the PRBS5
+period, with no bit error and 26.33 to 26.54 dB on/off. The worst switch edges read -11.3 to -14.1 ps;
+the closing edge led the tank current's rising zero crossing by 269.1 to 284.1 ps and the opening edge
+by 259.1 to 271.8 ps. At 300 and 950 ps LOCK rose two bit clocks later than at the neighbouring phases.
+
+.. csv-table::
+   :header: "Phase (ps)", "LOCK (ns)", "Worst edge (ps)", "Closing lead (ps)", "Opening lead (ps)", "On/off (dB)"
+
+   0, 233.45, -11.7, "271.6 to 281.7", "261.5 to 270.2", 26.51
+   25, 233.48, -11.6, "271.5 to 281.8", "261.6 to 270.2", 26.51
+   50, 233.50, -11.8, "271.3 to 281.6", "261.4 to 270.0", 26.52
+   75, 233.53, -11.7, "271.6 to 281.7", "261.5 to 270.4", 26.42
+   100, 233.55, -11.4, "272.2 to 282.3", "261.8 to 270.8", 26.39
+   125, 233.58, -11.4, "272.2 to 282.3", "261.8 to 270.9", 26.39
+   150, 233.60, -11.5, "272.3 to 282.4", "261.7 to 271.2", 26.38
+   175, 233.63, -11.6, "272.6 to 282.4", "261.6 to 271.0", 26.37
+   200, 233.65, -11.4, "272.7 to 282.8", "261.8 to 270.8", 26.36
+   225, 233.68, -12.1, "272.7 to 282.0", "261.1 to 270.2", 26.40
+   250, 233.71, -13.3, "271.1 to 280.5", "259.9 to 269.0", 26.46
+   275, 233.74, -11.9, "271.6 to 281.5", "261.3 to 269.7", 26.41
+   300, 242.51, -11.6, "273.2 to 284.1", "261.6 to 271.8", 26.34
+   325, 233.78, -11.7, "273.4 to 284.1", "261.5 to 271.8", 26.33
+   350, 233.80, -13.3, "271.3 to 282.2", "259.9 to 270.2", 26.41
+   375, 233.84, -14.1, "269.4 to 280.8", "259.1 to 269.1", 26.47
+   400, 233.86, -13.5, "269.7 to 280.9", "259.7 to 269.8", 26.45
+   425, 233.88, -12.9, "270.0 to 281.1", "260.3 to 270.1", 26.44
+   450, 233.91, -13.1, "270.6 to 281.7", "260.1 to 270.2", 26.41
+   475, 233.93, -13.5, "270.7 to 282.0", "259.7 to 270.0", 26.41
+   500, 233.96, -13.8, "271.0 to 282.0", "259.4 to 269.3", 26.51
+   525, 233.98, -14.0, "270.6 to 281.5", "259.2 to 268.8", 26.54
+   550, 234.00, -14.0, "270.8 to 281.5", "259.2 to 268.9", 26.54
+   575, 234.03, -13.7, "271.7 to 282.6", "259.5 to 269.0", 26.41
+   600, 234.06, -13.0, "271.2 to 281.7", "260.2 to 269.1", 26.43
+   625, 234.08, -13.4, "271.4 to 282.4", "259.8 to 268.8", 26.42
+   650, 234.10, -13.2, "271.7 to 281.8", "260.0 to 269.0", 26.44
+   675, 234.13, -13.4, "271.1 to 281.1", "259.8 to 268.9", 26.46
+   700, 234.16, -13.3, "271.0 to 281.6", "259.9 to 268.6", 26.44
+   725, 234.18, -13.5, "271.3 to 281.3", "259.7 to 268.4", 26.46
+   750, 234.20, -13.4, "270.7 to 280.9", "259.8 to 268.1", 26.47
+   775, 234.23, -12.7, "271.6 to 281.4", "260.5 to 269.0", 26.44
+   800, 234.26, -13.2, "270.1 to 280.3", "260.0 to 268.2", 26.49
+   825, 234.28, -12.9, "269.9 to 279.9", "260.3 to 268.1", 26.49
+   850, 234.31, -13.0, "269.8 to 279.8", "260.2 to 267.8", 26.50
+   875, 234.33, -13.7, "270.1 to 279.6", "259.5 to 267.5", 26.52
+   900, 234.35, -12.8, "270.9 to 280.3", "260.4 to 268.2", 26.47
+   925, 234.39, -13.9, "269.3 to 278.8", "259.3 to 267.0", 26.54
+   950, 243.15, -14.0, "269.1 to 279.0", "259.2 to 267.0", 26.53
+   975, 234.43, -11.6, "272.1 to 282.4", "261.6 to 270.9", 26.39
+   1000, 234.46, -11.5, "272.0 to 282.2", "261.7 to 270.9", 26.40
+   1025, 234.49, -11.3, "272.1 to 282.2", "261.9 to 270.8", 26.41
+   1050, 234.50, -11.4, "272.1 to 282.3", "261.8 to 270.7", 26.41
+   1075, 234.54, -11.7, "272.2 to 282.2", "261.5 to 270.6", 26.41

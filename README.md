@@ -58,13 +58,11 @@ polarity. Each unmet figure stands in `signoff/pending` with its reason.
 The first rows come from the top bench, which drives RF_IN with a 0.4 V peak 915 MHz sine from 50 ohm,
 as the dll bench does. The start bench drives the whole transmitter as the specification's bench does:
 VDD ramps from 0 to 1.2 V in 20 ns, EN rises 10 ns later, RF_IN is a square wave from 0 to VDD with
-100 ps edges through 50 ohm and PRBS5 data starts 400 ns after EN. On the tree before the start-up
-repair of design notes 4.37 its first release ran to a range end from the tone-to-clock phases 250 ps
-to at least 400 ps. The DLL's first coarse choice waits twelve bit clocks after EN, until VCTL's preset has settled
-(design notes 4.40). With that wait the start bench (``signoff sim``, one run each) raised LOCK once at
-233.45, 233.55, 233.59 and 233.63 ns after EN from 0, 100, 137 and 175 ps and held it through the PRBS5
-period, with worst switch edges of -11.4 to -11.7 ps; `make start_band` runs the whole tone period in
-25 ps steps. The project's own rows also
+100 ps edges through 50 ohm and PRBS5 data starts 400 ns after EN. The DLL's first coarse choice waits
+twelve bit clocks after EN, until VCTL's preset has settled (design notes 4.40). Over the whole tone
+period, from tone-to-clock phases of 0 to 1075 ps in 25 ps steps (`make start_band`, 44 runs at
+typical), the start bench raised LOCK once, 233.45 to 243.15 ns after EN, held it
+through the PRBS5 period with no bit error, and its worst switch edges read -11.3 to -14.1 ps. The project's own rows also
 hold the DLL's sequences after LOCK at typical: with the tone stopped for 50 ns the DLL locks again
 (worst edge -1.4 ps), and with the supply ramped from 1.32 to 1.08 V and back over 480 ns LOCK is high
 at the end, but the switch edge moves 88.8 ps off T/4 where the ramp turns, against 40 ps
@@ -74,8 +72,8 @@ the same four phases. Every one of these dll runs, the worst start and the ramp 
 flip-flop's fitted skew (design notes 4.16 and 4.29), and mismatch moves mostly the opening edge through
 the PA drive's amplitude (4.31). In the top bench at typical, from BIT_CLK phases of 10 to 1000 ps after the sine's rising zero crossing
 (`make top_band` and the row's three), the switch closes 293.4 to 306.7 ps and opens 273.4 to 283.6 ps
-ahead of the tank current's rising zero crossing; with the start bench's square tone it closes 270.6 to
-284.4 ps and opens 259.2 to 262.1 ps ahead (design notes 4.39). The PA's rating at slow
+ahead of the tank current's rising zero crossing; with the start bench's square tone, over the whole tone period, it closes
+269.1 to 284.1 ps and opens 259.1 to 271.8 ps ahead (design notes 4.40). The PA's rating at slow
 process, 0 °C and 1.32 V with EN edges reaches 4.26 to 4.35 V on the pulse bench, 3.69 V in the top
 bench at fast, and TANK falls to -0.70 V in the top bench at typical and -0.86 V at fast, which
 forward-biases the PA's drain junction (design notes 3.11).
