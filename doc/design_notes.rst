@@ -1711,7 +1711,8 @@ of section 4.39), when the readings had settled at typical and slow.
 dll_control now makes its first coarse choice only once twelve bit clocks have passed since EN (48 to
 52 ns, depending on BIT_CLK's phase), besides the four clocks with P, and releases two clocks with P
 after the choice as before. A sine start at typical and slow chooses at the same clock as before, and at
-fast about two clocks later. At slow with the square tone P first shows about 50 ns after EN, so the
+fast up to two clocks later (its release came 53.0 ns after EN, two clocks after a choice near the
+tenth clock). At slow with the square tone P first shows about 50 ns after EN, so the
 choice comes near 63 ns, when the preset is within about 2 mV of its value at the old release (74 ns). The retry, which
 flips the step without a reading, and the rules for LOCK, the guard bands and the range ends are
 unchanged; the dll_control bench checks the wait with P active from the first clock.
