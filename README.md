@@ -26,6 +26,36 @@ RF_IN --> preamp --> pa --TANK==[L_pa]==[L_t C_t]==CLIP--> clipper --C_hp--> ANT
       error_amp --VCTL--> delay_line <-- BIT_CLK
 ```
 
+The top, start, dll and pulse benches load the pins with the off-chip parts below, and every figure of
+this document that involves the tank was measured with them. The PA drain's swing and the tank
+current's phase against the PA drive depend on these parts. Each coil's Q is set by a series resistor at
+the frequency given.
+
+| Part | Between | Value |
+|---|---|---|
+| L_pa, load coil | VDD and TANK | 150 nH, Q of 15 at 915 MHz |
+| L_t and C_t, series tank | TANK and CLIP | 68 nH and 0.445 pF (915 MHz), Q of 50 |
+| L_hp, shunt coil | ANT and VSS | 2 nH, Q of 15 at 4 GHz |
+| Antenna | ANT and VSS | 50 ohm |
+| Pad | TANK, CLIP, ANT and RF_IN, each to VSS | 100 fF |
+
+The pulse bench has no pad on RF_IN and loads ANT with 50 fF more in place of the peak detector's input.
+
+RF_IN was driven in two ways, and each row holds for the drive it was measured with, because the DLL's
+lock depends on the drive (design notes 4.40).
+
+| Drive of RF_IN | Benches | Rows that hold for it |
+|---|---|---|
+| Sine, 0.4 V open-circuit peak at 915 MHz, from 50 ohm into the 100 fF pad | top, dll, pulse | every row of the top and dll benches in section 2, at each corner it gives, and the pulse bench's figures |
+| Square wave, 0 to 1.2 V at 915 MHz with 100 ps edges (10 to 90 %), from 50 ohm into the 100 fF pad, after VDD's ramp from 0 V | start | LOCK from the supply ramp and the DLL phase over the PRBS5 period, at typical only |
+
+With the square tone at slow the start bench, run at one tone-to-clock phase (100 ps), raised LOCK at
+268.55 ns and held it, but its worst switch edge read 104.4 ps off T/4, against 40 ps. This is the
+polarity split of design notes 4.16, which the top bench at slow shows with the sine as well (95.9 ps).
+At fast the same run read 233.55 ns and -31.5 ps (design notes 4.40, `signoff sim`, schematic).
+The rows of the error amplifier, the loop's time constant, the reference drivers and start-up come from
+benches that drive their blocks without RF_IN.
+
 ## 2. Results
 
 The table below holds schematic figures (xschem leaf netlists and the hand-written levels, no layout
@@ -55,10 +85,10 @@ polarity. Each unmet figure stands in `signoff/pending` with its reason.
 | Start-up of self-biased blocks | at least 0.5 | 0.97 | 0.97 | 1.00 | met |
 | Calibration, model, logic flow | | not built | | | open |
 
-The first rows come from the top bench, which drives RF_IN with a 0.4 V peak 915 MHz sine from 50 ohm,
-as the dll bench does. The start bench drives the whole transmitter as the specification's bench does:
-VDD ramps from 0 to 1.2 V in 20 ns, EN rises 10 ns later, RF_IN is a square wave from 0 to VDD with
-100 ps edges through 50 ohm and PRBS5 data starts 400 ns after EN. The DLL's first coarse choice waits
+The first rows come from the top bench and the DLL rows from the dll bench, both with the sine on RF_IN
+(section 1). The start bench drives the whole transmitter as the specification's bench does:
+VDD ramps from 0 to 1.2 V in 20 ns, EN rises 10 ns later, RF_IN carries the square wave of section 1 and
+PRBS5 data starts 400 ns after EN. The DLL's first coarse choice waits
 twelve bit clocks after EN, until VCTL's preset has settled (design notes 4.40). Over the whole tone
 period, from tone-to-clock phases of 0 to 1075 ps in 25 ps steps (`make start_band`, 44 runs at
 typical), the start bench raised LOCK once, 233.45 to 243.15 ns after EN, held it
@@ -66,7 +96,11 @@ through the PRBS5 period with no bit error, and its worst switch edges read -11.
 hold the DLL's sequences after LOCK at typical: with the tone stopped for 50 ns the DLL locks again
 (worst edge -1.4 ps), and with the supply ramped from 1.32 to 1.08 V and back over 480 ns LOCK is high
 at the end, but the switch edge moves 88.8 ps off T/4 where the ramp turns, against 40 ps
-(design notes 4.33 and 4.35). The DLL rows at typical are the tank phases 0, 90, 180 and
+(design notes 4.33 and 4.35). A faster sag fails outright. While the supply falls from 1.32 to 1.08 V in
+about 70 ns, the loop (time constant 51 to 59 ns at its lowest gain) falls further behind the delay
+line's change than in the 240 ns ramp, and the switch edge moves far enough that 0 bits carry
+pulses and LOCK can drop, so the on/off ratio falls below 20 dB. No bench runs that sag yet, so the case
+has no figure of its own. The DLL rows at typical are the tank phases 0, 90, 180 and
 270 of the dll bench, and the slow and fast columns of the DLL phase row are the project's own runs at
 the same four phases. Every one of these dll runs, the worst start and the ramp case lock at their first release; the tone-stop case releases a second time once the tone returns, as it is meant to. The slow phase figures still carry the polarity split of the switch
 flip-flop's fitted skew (design notes 4.16 and 4.29), and mismatch moves mostly the opening edge through
@@ -140,8 +174,8 @@ python3 -m pytest -q tests
 `make ci` runs the whole of CI (`.ci/run`): netlists, the logic bench, the tests and `signoff run` on
 every configuration in `signoff/`, and prints the CPU minutes of each bench and their total. The DLL's
 sequences after LOCK (the tone stopped and restored, the supply ramped from 1.32 to 1.08 V and back) are
-rows of `signoff/wetpulse_cases.toml`. Two longer runs stay outside CI and are recorded in the design
+rows of `signoff/wetpulse_cases.toml`. Three longer runs stay outside CI and are recorded in the design
 notes: `make crossings` (each block's shortest bench at the crossings of process, supply, temperature
-and passives) `make start_band` (the start bench over the whole tone period in 25 ps steps) and `make top_band`
+and passives), `make start_band` (the start bench over the whole tone period in 25 ps steps) and `make top_band`
 (the top bench at BIT_CLK phases beyond CI's three). On 8 cores the fresh-clone CI run of this tree took
 49 minutes and 334.1 CPU minutes, within the budget of 400 (design notes 4.40).
