@@ -74,9 +74,9 @@ plan now contains and the test or run that covers it. A finding whose run does n
      - A lead reading needs a P edge since the previous X edge; two bit clocks without P clear LOCK and
        repeat the release.
      - dll_control bench (``make rtl``), cases "two clocks without P clear lock" and "no lock without
-       P"; dll run with the tone stopped 50 ns, about 100 ns after LOCK (row dll_tone_restored of
-       ``make sequences``, outside CI since design notes 4.23: LOCK high again at the end, met in the last
-       CI run that held it).
+       P"; dll run at typical with the tone stopped for 50 ns from 20 ns after LOCK (row
+       dll_tone_restored of the project's configuration in CI): LOCK high again at the end, worst edge
+       -1.4 ps, met.
    * - DR9
      - Binary-tree DACs and a large top level would take 32 to 40 minutes a corner.
      - high
@@ -109,12 +109,13 @@ plan now contains and the test or run that covers it. A finding whose run does n
      - A supply sag after lock slows the X path by 150 to 200 ps and runs the fine delay to its end
        while LOCK stays high.
      - high
-     - The fine range covers the drift; VCTL at an end clears LOCK, and 64 readings there repeat the
+     - The fine range covers the drift; VCTL at an end clears LOCK, and 32 readings there repeat the
        release.
-     - dll_control bench (``make rtl``), cases "range end clears lock" and "retry after 64 end
-       readings"; dll run with the supply ramped from 1.32 to 1.08 V and back over 1 us after LOCK
-       (rows dll_ramp_tracking and dll_ramp_lock of ``make sequences``, outside CI since design notes
-       4.23: worst edge 119.6 ps while locked in an earlier CI run, open).
+     - dll_control bench (``make rtl``), cases "range end clears lock" and "retry after 32 end
+       readings"; dll run at typical with the supply ramped from 1.32 to 1.08 V over 240 ns from LOCK
+       and back (rows dll_ramp_tracking and dll_ramp_lock of the project's configuration in CI): LOCK
+       high at the end, worst edge 88.77 ps while locked, open. A sag to 1.08 V in about 70 ns fails
+       (0 bits carry pulses, LOCK can drop, on/off below 20 dB); no bench runs it.
    * - DR15
      - EN falling during calibration lets the search finish against a stopped detector and keeps wrong
        codes until reset.
@@ -125,11 +126,11 @@ plan now contains and the test or run that covers it. A finding whose run does n
      - LOCK after 32 lead readings rises with about 97 ps of error left, and the dll bench stopped before
        the loop had settled.
      - medium
-     - LOCK after 64 lead readings; the dll bench runs until the phase moves by less than 2 ps over 20
-       bit clocks.
-     - dll_control bench (``make rtl``), cases "no lock after 63 lead readings" and "lock after 64 lead
+     - LOCK after 40 lead readings, about three time constants of the loop at its lowest gain; the dll
+       bench runs until the phase moves by less than 2 ps over 20 bit clocks.
+     - dll_control bench (``make rtl``), cases "no lock after 39 lead readings" and "lock after 40 lead
        readings"; the dll bench stops when VCTL's mean over 20 bit clocks has moved by less than 2 ps of
-       delay, within 600 ns, and prints the phase over the last 20 bit clocks.
+       delay, within 600 ns (1 us for the retry and tone-stop runs), and prints the phase over the last 20 bit clocks.
    * - DR17
      - Soft clamps need 1.2 V at 1 mA per stack, so the planned window cannot be reached and the switch
        closes on a 0.3 V step.
@@ -192,14 +193,14 @@ the findings above, so it is covered where that finding is.
      - Open until the pulse bench records the band fraction attempts.
    * - A supply sag after lock runs the fine delay out of range
      - DR14
-     - Logic part closed (range end clears LOCK and retries); the supply ramp run is ``make sequences``,
-       outside CI.
+     - Logic part closed (range end clears LOCK and retries); the supply ramp run is a row of the
+       project's configuration in CI and is open (88.77 ps).
    * - EN dropped during calibration leaves wrong codes
      - DR15
      - Not built: the calibration logic is an open item.
    * - LOCK rises before the loop has settled
      - DR16
-     - Logic part closed (64 lead readings); the dll bench runs to the 2 ps stop rule after LOCK.
+     - Logic part closed (40 lead readings); the dll bench runs to the 2 ps stop rule after LOCK.
 
 3. Changes after the reviews
 ============================
