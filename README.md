@@ -47,7 +47,7 @@ lock depends on the drive (design notes 4.40).
 | Drive of RF_IN | Benches | Rows that hold for it |
 |---|---|---|
 | Sine, 0.4 V open-circuit peak at 915 MHz, from 50 ohm into the 100 fF pad | top, dll, pulse | every row of the top and dll benches in section 2, at each corner it gives, and the pulse bench's figures |
-| Square wave, 0 to 1.2 V at 915 MHz with 100 ps edges (10 to 90 %), from 50 ohm into the 100 fF pad, after VDD's ramp from 0 V | start | LOCK from the supply ramp and the DLL phase over the PRBS5 period, at typical only |
+| Square wave, 0 to VDD (1.2 V at typical) at 915 MHz with 100 ps edges (10 to 90 %), from 50 ohm into the 100 fF pad, after VDD's ramp from 0 V | start | LOCK from the supply ramp and the DLL phase over the PRBS5 period, at typical only |
 
 With the square tone at slow the start bench, run at one tone-to-clock phase (100 ps), raised LOCK at
 268.55 ns and held it, but its worst switch edge read 104.4 ps off T/4, against 40 ps. This is the
