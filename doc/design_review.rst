@@ -114,8 +114,8 @@ plan now contains and the test or run that covers it. A finding whose run does n
      - dll_control bench (``make rtl``), cases "range end clears lock" and "retry after 32 end
        readings"; dll run at typical with the supply ramped from 1.32 to 1.08 V over 240 ns from LOCK
        and back (rows dll_ramp_tracking and dll_ramp_lock of the project's configuration in CI): LOCK
-       high at the end, worst edge 88.77 ps while locked, open. No bench runs the faster sag (1.32 to
-       1.08 V in about 70 ns) that README section 2 gives as failing.
+       high at the end, worst edge 88.77 ps while locked, open. No bench of the project runs a sag
+       faster than this ramp.
    * - DR15
      - EN falling during calibration lets the search finish against a stopped detector and keeps wrong
        codes until reset.

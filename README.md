@@ -96,11 +96,8 @@ through the PRBS5 period with no bit error, and its worst switch edges read -11.
 hold the DLL's sequences after LOCK at typical: with the tone stopped for 50 ns the DLL locks again
 (worst edge -1.4 ps), and with the supply ramped from 1.32 to 1.08 V and back over 480 ns LOCK is high
 at the end, but the switch edge moves 88.8 ps off T/4 where the ramp turns, against 40 ps
-(design notes 4.33 and 4.35). A faster sag fails outright. While the supply falls from 1.32 to 1.08 V in
-about 70 ns, the loop (time constant 51 to 59 ns at its lowest gain) falls further behind the delay
-line's change than in the 240 ns ramp, and the switch edge moves far enough that 0 bits carry
-pulses and LOCK can drop, so the on/off ratio falls below 20 dB. No bench runs that sag yet, so the case
-has no figure of its own. The DLL rows at typical are the tank phases 0, 90, 180 and
+(design notes 4.33 and 4.35). No bench of the project runs a sag faster than this ramp.
+The DLL rows at typical are the tank phases 0, 90, 180 and
 270 of the dll bench, and the slow and fast columns of the DLL phase row are the project's own runs at
 the same four phases. Every one of these dll runs, the worst start and the ramp case lock at their first release; the tone-stop case releases a second time once the tone returns, as it is meant to. The slow phase figures still carry the polarity split of the switch
 flip-flop's fitted skew (design notes 4.16 and 4.29), and mismatch moves mostly the opening edge through
